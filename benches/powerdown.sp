@@ -1,0 +1,38 @@
+* powerdown : whole circuit in power-down with CLK running
+* ==============================================================================
+* VDDA current is averaged over the last 200 ns of a 1.5 us transient, once
+* with CLK at 320 MHz and once with CLK stopped, so that anything on VDDA that
+* toggles in power-down shows as a difference.
+.include $ROOT/netlist/pacora.spice
+.model lookahead_filter_model d_cosim simulation="$ROOT/build/cosim/lookahead_cosim.so" delay=150p
+
+VDDA  vdda 0 {vdd}
+VDDD  vddd 0 {vddd}
+VCKR  ckr  0 pulse(0 {vddd} 0 50p 50p 1.5125n 3.125n)
+XCKB  ck   ckr  vddd 0 sg13g2_buf_4
+VPD   pd   0 {vdd}
+VSP   sp   0 0.6
+VSN   sn   0 0.6
+RIP   sp   inp  100
+RIN   sn   inn  100
+XTOP  vdda 0 vddd 0 ck pd inp inn
++     0 0 0 0 0 0 0 0  0 0 0 0 0
++     0 0 0 0 0 0 0 0 0 0 0 0  0 0 0 0 0 0 0 0 0 0 0 0
++     dout dx pacora
+CDO   dout 0 5f
+CDX   dx   0 5f
+
+.control
+set num_threads=1
+save i(vdda)
+tran 100p 1.5u 0 100p
+meas tran i_running avg i(vdda) from=1.3u to=1.5u
+alter @vckr[pulse] = [ 0 0 0 50p 50p 1.5125n 3.125n ]
+tran 100p 1.5u 0 100p
+meas tran i_stopped avg i(vdda) from=1.3u to=1.5u
+let i_ua = -1e6 * i_running
+let i_stopped_ua = -1e6 * i_stopped
+let clock_share_ua = i_ua - i_stopped_ua
+print i_ua i_stopped_ua clock_share_ua
+.endc
+.end

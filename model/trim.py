@@ -1,0 +1,226 @@
+# ==============================================================================
+# trim.py : F and Q code search on the loaded resonator
+# ==============================================================================
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from model import spice
+
+F_BITS = 5 + 3
+Q_BITS = 5
+F_TARGET_HZ = 240e6
+Q_TARGET = 80.0
+Q_START = 8
+FIT_SPAN = 0.12           # fraction of f0 on each side used by the pole fit
+RING_CYCLES = (5, 100)    # envelope ratio taken between these cycles after the kick
+FIXTURE = spice.ROOT / "benches" / "loaded_resonator.spice"
+
+
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+def pole_fit(frequency, response, span=FIT_SPAN):
+    """Natural frequency and signed Q of the complex pole pair nearest the peak.
+
+    1/H is fitted as a + b s + c s^2 around the peak, so a pole pair in the
+    right half plane gives a negative Q.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != response.shape or frequency.size < 8:
+        raise ValueError("pole fit needs matching one-dimensional records of 8 points or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
+        raise ValueError("pole fit got a non-finite point")
+    peak = frequency[np.argmax(np.abs(response))]
+    window = np.abs(frequency - peak) <= span * peak
+    if np.count_nonzero(window) < 5:
+        raise ValueError("too few points around the peak for a pole fit")
+    s = 2j * math.pi * frequency[window]
+    basis = np.column_stack([np.ones_like(s), s, s * s])
+    coefficients, *_ = np.linalg.lstsq(basis, 1.0 / response[window], rcond=None)
+    poles = np.roots(coefficients[::-1])
+    pole = poles[np.argmax(poles.imag)]
+    if pole.imag <= 0:
+        raise ValueError("no complex pole pair near the peak")
+    natural = abs(pole)
+    return natural / (2 * math.pi), natural / (-2.0 * pole.real)
+
+
+def ring_envelope(time, signal, f0, kick_time, cycles=RING_CYCLES):
+    """Q from the envelope decay after a kick, and the envelope ratio late over early.
+
+    The envelope is the peak magnitude over each resonance cycle. A growing
+    ring gives a negative Q and a ratio above one.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 16:
+        raise ValueError("ring-down needs matching one-dimensional records")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))) or np.any(np.diff(time) <= 0):
+        raise ValueError("ring-down record is not finite and increasing in time")
+    period = 1.0 / f0
+    first, last = cycles
+    if time[-1] < kick_time + (last + 1) * period:
+        raise ValueError("ring-down record ends before the last envelope cycle")
+    signal = signal - np.mean(signal[time > kick_time + first * period])
+    envelope = []
+    for cycle in range(first, last + 1):
+        start = kick_time + cycle * period
+        inside = (time >= start) & (time < start + period)
+        if np.count_nonzero(inside) < 4:
+            raise ValueError("ring-down record is too coarse for its resonance")
+        envelope.append(np.max(np.abs(signal[inside])))
+    envelope = np.array(envelope)
+    if envelope[0] <= 0:
+        raise ValueError("no ring after the kick")
+    tail = envelope[-1] / envelope[0]
+    cycle_numbers = np.arange(first, last + 1)
+    slope = np.polyfit(cycle_numbers, np.log(np.maximum(envelope, envelope[0] * 1e-9)), 1)[0]
+    q = math.inf if slope == 0 else -math.pi / slope
+    return q, tail
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+DECK_HEAD = """* loaded resonator {title}
+{{header}}
+{{netlist}}
+.include {fixture}
+VDD   vdd  0 {vdd}
+VPD   pd   0 0
+"""
+
+AC_BODY = """VCKC  ckc  0 0
+VCKD  ckd  0 {vdd}
+VV    v    0 {vdd}
+VSP   srcp 0 dc 0 ac 0.5
+VSN   srcn 0 dc 0 ac -0.5
+{codes}
+XDUT vdd 0 pd ckc ckd v srcp srcn n1p n1n n2p n2n f0 f1 f2 f3 f4 f5 f6 f7 q0 q1 q2 q3 q4 loaded_resonator
+.control
+set num_threads=1
+{runs}
+quit
+.endc
+.end
+"""
+
+
+def _codes(f_code, q_code, level):
+    return spice.code_sources("f", f_code, F_BITS, level) + "\n" + spice.code_sources("q", q_code, Q_BITS, level)
+
+
+def _alter_codes(f_code, q_code, level):
+    lines = [f"alter vf{bit} dc = {level if f_code >> bit & 1 else 0}" for bit in range(F_BITS)]
+    lines += [f"alter vq{bit} dc = {level if q_code >> bit & 1 else 0}" for bit in range(Q_BITS)]
+    return "\n".join(lines)
+
+
+def ac_points(corner, header, codes, directory, name):
+    """f0 and signed Q of the loaded resonator for each (F, Q) pair, in one run."""
+    runs = []
+    for index, (f_code, q_code) in enumerate(codes):
+        runs += [_alter_codes(f_code, q_code, corner.vdd), "op",
+                 "ac dec 400 100e6 600e6",
+                 f"wrdata {name}_{index}.txt real(v(n2p,n2n)) imag(v(n2p,n2n))"]
+    deck = (DECK_HEAD.format(title="ac", fixture=FIXTURE, vdd=corner.vdd)
+            + AC_BODY.format(vdd=corner.vdd, codes=_codes(*codes[0], corner.vdd), runs="\n".join(runs)))
+    spice.run(deck, directory, name, header=header, netlist=corner.netlist)
+    results = []
+    for index in range(len(codes)):
+        table = spice.read_table(directory / f"{name}_{index}.txt", 2)
+        results.append(pole_fit(table[:, 0], table[:, 1] + 1j * table[:, 2]))
+    return results
+
+
+# ------------------------------------------------------------------------------
+# Search
+# ------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Trim:
+    f_code: int
+    q_code: int
+    f0_hz: float
+    q: float
+    f0_lowest_code_hz: float
+    f0_highest_code_hz: float
+
+
+def nearest_code(values, codes, target):
+    """The code whose value is nearest the target, the lower code on a tie."""
+    values = np.asarray(values, dtype=float)
+    order = np.argsort(codes)
+    best = min(order, key=lambda index: (abs(values[index] - target), codes[index]))
+    return codes[best]
+
+
+def trim(corner, directory, header=None, f_target=F_TARGET_HZ, q_target=Q_TARGET):
+    """Codes that centre f0 on the target, then the Q code nearest the target Q.
+
+    1/f0 is close to linear in the F code (binary capacitance) and 1/Q in the Q
+    code (binary conductance), so each search fits the two ends and then checks
+    the codes around the prediction. Only codes with a positive Q are taken.
+    """
+    header = header or corner.header
+    top_f, top_q = 2 ** F_BITS - 1, 2 ** Q_BITS - 1
+
+    (f_low, _), (f_high, _) = ac_points(corner, header, [(0, Q_START), (top_f, Q_START)], directory, "trim_f")
+    slope = (1 / f_high - 1 / f_low) / top_f
+    f_code = int(np.clip(round((1 / f_target - 1 / f_low) / slope), 0, top_f))
+
+    (_, q_low), (_, q_high) = ac_points(corner, header, [(f_code, 0), (f_code, top_q)], directory, "trim_q")
+    if q_low <= 0:
+        raise spice.SimulationError(f"loaded resonator is unstable with Q code 0 (Q {q_low:.1f})")
+    damping = np.linspace(1 / q_low, 1 / q_high, top_q + 1)
+    allowed = [code for code in range(top_q + 1) if damping[code] > 0]
+    q_code = min(allowed, key=lambda code: abs(1 / damping[code] - q_target))
+
+    candidates = [code for code in (f_code - 1, f_code, f_code + 1) if 0 <= code <= top_f]
+    checks = ac_points(corner, header, [(code, q_code) for code in candidates], directory, "trim_check")
+    f0_values = [point[0] for point in checks]
+    f_code = nearest_code(f0_values, candidates, f_target)
+    f0, q = checks[candidates.index(f_code)]
+    return Trim(f_code, q_code, f0, q, f_low, f_high)
+
+
+# ------------------------------------------------------------------------------
+# Ring-down
+# ------------------------------------------------------------------------------
+RING_BODY = """VCKR  ckr  0 pulse(0 {vdd} 0 40p 40p {half} {period})
+XCKB  ckc  ckr  vdd 0 sg13g2_buf_4
+VKR   ckdr 0 pwl(0 {vdd} {kick} {vdd} {kick_edge} 0 {kick_end} 0 {kick_end_edge} {vdd})
+XKB   ckd  ckdr vdd 0 sg13g2_buf_1
+VV    v    0 {vdd}
+VSP   srcp 0 0
+VSN   srcn 0 0
+{codes}
+XDUT vdd 0 pd ckc ckd v srcp srcn n1p n1n n2p n2n f0 f1 f2 f3 f4 f5 f6 f7 q0 q1 q2 q3 q4 loaded_resonator
+.control
+set num_threads=1
+save v(n2p) v(n2n)
+tran 50p {stop} 0 50p
+wrdata {name}.txt v(n2p,n2n)
+quit
+.endc
+.end
+"""
+CLOCK_PERIOD = 3.125e-9
+KICK_TIME = 30e-9
+
+
+def ring_down(corner, f_code, q_code, f0, directory, name, header=None):
+    """Q and envelope ratio after one DAC pulse, comparator clocked, input grounded."""
+    header = header or corner.header
+    stop = KICK_TIME + (RING_CYCLES[1] + 2) / f0
+    deck = (DECK_HEAD.format(title="ring-down", fixture=FIXTURE, vdd=corner.vdd)
+            + RING_BODY.format(vdd=corner.vdd, half=CLOCK_PERIOD / 2 - 40e-12, period=CLOCK_PERIOD,
+                               kick=KICK_TIME, kick_edge=KICK_TIME + 40e-12,
+                               kick_end=KICK_TIME + CLOCK_PERIOD / 2,
+                               kick_end_edge=KICK_TIME + CLOCK_PERIOD / 2 + 40e-12,
+                               codes=_codes(f_code, q_code, corner.vdd), stop=stop, name=name))
+    spice.run(deck, directory, name, header=header, netlist=corner.netlist)
+    table = spice.read_table(directory / f"{name}.txt", 1)
+    return ring_envelope(table[:, 0], table[:, 1], f0, KICK_TIME + CLOCK_PERIOD / 2)

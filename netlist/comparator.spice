@@ -1,0 +1,46 @@
+* ==============================================================================
+* comparator.spice : PMOS-input StrongARM with NAND SR latch
+* ==============================================================================
+
+.subckt comparator VDD VSS CLK INP INN Q QB
+
+* ---- Clock inverter ------------------------------------------------------------
+XMCP  CLKB  CLK   VDD   VDD  sg13_lv_pmos w=3u  l=0.13u      ; tail gate and two reset gates in about 50 ps at slow
+XMCN  CLKB  CLK   VSS   VSS  sg13_lv_nmos w=2u  l=0.13u
+
+* ---- StrongARM -------------------------------------------------------------------
+* PMOS inputs because the node common mode sits at 0.35 to 0.55 V, below an NMOS
+* threshold at the slow corner.
+XMT   TAIL  CLKB  VDD   VDD  sg13_lv_pmos w=16u l=0.13u      ; tail switch, evaluates while CLK is high
+XM1   XP    INP   TAIL  VDD  sg13_lv_pmos w=12u l=0.18u      ; input pair, L 0.18 for its lower threshold at slow, WL 2.2 um2 for 2 mV pair sigma
+XM2   XN    INN   TAIL  VDD  sg13_lv_pmos w=12u l=0.18u
+XM3   OP    ON    XP    VDD  sg13_lv_pmos w=2u  l=0.13u      ; latch PMOS, wider adds more output load than drive
+XM4   ON    OP    XN    VDD  sg13_lv_pmos w=2u  l=0.13u
+XM5   OP    ON    VSS   VSS  sg13_lv_nmos w=1u  l=0.25u      ; latch NMOS, L 0.25 conducts 2.6x more than L 0.13 near threshold at slow
+XM6   ON    OP    VSS   VSS  sg13_lv_nmos w=1u  l=0.25u
+
+* ---- Reset -----------------------------------------------------------------------
+* Only the outputs are cleared. XP and XN then fall through the latch PMOS to about
+* one PMOS threshold, so the next evaluation starts with less swing on the input
+* pair drains, which is faster and kicks less.
+XMR1  OP    CLKB  VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u
+XMR2  ON    CLKB  VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u
+
+* ---- Output inverters --------------------------------------------------------------
+XMOP1 OPB   OP    VDD   VDD  sg13_lv_pmos w=0.6u l=0.13u     ; threshold above the common-mode plateau of OP and ON
+XMON1 OPB   OP    VSS   VSS  sg13_lv_nmos w=0.4u l=0.13u
+XMOP2 ONB   ON    VDD   VDD  sg13_lv_pmos w=0.6u l=0.13u
+XMON2 ONB   ON    VSS   VSS  sg13_lv_nmos w=0.4u l=0.13u
+
+* ---- NAND SR latch -----------------------------------------------------------------
+* ON high (INP above INN) pulls ONB low and sets Q.
+XMQP1 Q     ONB   VDD   VDD  sg13_lv_pmos w=1u  l=0.13u      ; drives one mux select, the filter bridge and QB
+XMQP2 Q     QB    VDD   VDD  sg13_lv_pmos w=1u  l=0.13u
+XMQN1 Q     ONB   NQ    VSS  sg13_lv_nmos w=1u  l=0.13u
+XMQN2 NQ    QB    VSS   VSS  sg13_lv_nmos w=1u  l=0.13u
+XMBP1 QB    OPB   VDD   VDD  sg13_lv_pmos w=1u  l=0.13u
+XMBP2 QB    Q     VDD   VDD  sg13_lv_pmos w=1u  l=0.13u
+XMBN1 QB    OPB   NB    VSS  sg13_lv_nmos w=1u  l=0.13u
+XMBN2 NB    Q     VSS   VSS  sg13_lv_nmos w=1u  l=0.13u
+
+.ends comparator

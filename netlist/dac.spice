@@ -1,0 +1,72 @@
+* ==============================================================================
+* dac.spice : one-bit return-to-zero current DAC on both node pairs
+* ==============================================================================
+* V high sources IB into N2P and sinks IA from N1P, which is negative feedback
+* for a comparator on N2. Both cells drive only while the delayed CLK is low,
+* and dump their current otherwise, so both pulse edges are clock edges. The
+* delayed clock leaves on CLKD to clock the comparator.
+
+* ------------------------------------------------------------------------------
+* Static CMOS gates
+* ------------------------------------------------------------------------------
+.subckt dac_inv VDD VSS A Y
+XMN    Y    A    VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
+XMP    Y    A    VDD  VDD  sg13_lv_pmos w=1u   l=0.13u
+.ends dac_inv
+
+.subckt dac_nand VDD VSS A B Y
+XMN1   Y    A    MID  VSS  sg13_lv_nmos w=1u   l=0.13u
+XMN2   MID  B    VSS  VSS  sg13_lv_nmos w=1u   l=0.13u
+XMP1   Y    A    VDD  VDD  sg13_lv_pmos w=1u   l=0.13u
+XMP2   Y    B    VDD  VDD  sg13_lv_pmos w=1u   l=0.13u
+.ends dac_nand
+
+* ------------------------------------------------------------------------------
+* DAC
+* ------------------------------------------------------------------------------
+.subckt dac VDD VSS PD VBP VBN V CLK CLKD N1P N1N N2P N2N
+
+* window delay, longer than the output flop's clock-to-output at every corner
+* CLKD also clocks the comparator, so the window closes on the sampling edge
+XD1    VDD VSS CLK  CD1  dac_inv
+XD2    VDD VSS CD1  CD2  dac_inv
+XD3    VDD VSS CD2  CD3  dac_inv
+XD4    VDD VSS CD3  CLKD dac_inv
+XCD1   CD1  VSS cap_cmim w=3u l=3u
+XCD2   CD2  VSS cap_cmim w=3u l=3u
+XCD3   CD3  VSS cap_cmim w=3u l=3u
+XWIN   VDD VSS CLKD WIN  dac_inv
+XWINB  VDD VSS WIN  WINB dac_inv
+
+* steering decode
+XVB    VDD VSS V    VB   dac_inv
+XGPP   VDD VSS WIN  V    GPP  dac_nand
+XGPN   VDD VSS WIN  VB   GPN  dac_nand
+XGNN   VDD VSS GPP  GNN  dac_inv
+XGNP   VDD VSS GPN  GNP  dac_inv
+
+* IB cell, 48 uA, 12 sub-units of 4 uA
+XMBS   SPB  VBP  VDD  VDD  sg13_lv_pmos w=3.2u l=0.5u m=12
+XMBP1  N2P  GPP  SPB  VDD  sg13_lv_pmos w=2u   l=0.13u
+XMBP2  N2N  GPN  SPB  VDD  sg13_lv_pmos w=2u   l=0.13u
+XMBP3  DUMP WIN  SPB  VDD  sg13_lv_pmos w=2u   l=0.13u
+XMBK   SNB  VBN  VSS  VSS  sg13_lv_nmos w=0.8u l=0.5u m=12
+XMBN1  N2N  GNN  SNB  VSS  sg13_lv_nmos w=1u   l=0.13u
+XMBN2  N2P  GNP  SNB  VSS  sg13_lv_nmos w=1u   l=0.13u
+XMBN3  DUMP WINB SNB  VSS  sg13_lv_nmos w=1u   l=0.13u
+
+* IA cell, 20 uA, 5 sub-units, polarity opposite to IB
+XMAS   SPA  VBP  VDD  VDD  sg13_lv_pmos w=3.2u l=0.5u m=5
+XMAP1  N1N  GPP  SPA  VDD  sg13_lv_pmos w=1u   l=0.13u
+XMAP2  N1P  GPN  SPA  VDD  sg13_lv_pmos w=1u   l=0.13u
+XMAP3  DUMP WIN  SPA  VDD  sg13_lv_pmos w=1u   l=0.13u
+XMAK   SNA  VBN  VSS  VSS  sg13_lv_nmos w=0.8u l=0.5u m=5
+XMAN1  N1P  GNN  SNA  VSS  sg13_lv_nmos w=0.5u l=0.13u
+XMAN2  N1N  GNP  SNA  VSS  sg13_lv_nmos w=0.5u l=0.13u
+XMAN3  DUMP WINB SNA  VSS  sg13_lv_nmos w=0.5u l=0.13u
+
+* dump clamp, a weak diode inverter near the node common mode, off in power-down
+XMDN   DUMP DUMP VSS  VSS  sg13_lv_nmos w=0.3u l=1u
+XMDP   DUMP DUMP DCL  DCL  sg13_lv_pmos w=0.6u l=1u
+XMDS   DCL  PD   VDD  VDD  sg13_lv_pmos w=0.6u l=0.13u
+.ends dac

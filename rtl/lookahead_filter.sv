@@ -1,0 +1,247 @@
+// =============================================================================
+// lookahead_filter.sv : look-ahead IIR with precomputed output bits
+// =============================================================================
+`timescale 1ns / 1ps
+
+module lookahead_filter #(
+    parameter int WIDTH = 12,
+    parameter int FRAC  = 8
+) (
+    input  logic                    clk,
+    input  logic                    rst_n,
+    input  logic                    x,
+    input  logic signed [WIDTH-1:0] fn2,
+    input  logic signed [WIDTH-1:0] fd2,
+    output logic                    s_pos,
+    output logic                    s_neg
+);
+
+    localparam int ACC      = 2 * WIDTH + 1;
+    localparam int WIDE     = ACC - FRAC;
+    localparam int PRODUCT  = 2 * WIDTH;
+    localparam int MULTIPLE = WIDTH + 4;
+    localparam int NIBBLES  = WIDTH / 4;
+
+    localparam logic signed [WIDTH-1:0] WORD_MAX = {1'b0, {(WIDTH - 1){1'b1}}};
+    localparam logic signed [WIDTH-1:0] WORD_MIN = {1'b1, {(WIDTH - 1){1'b0}}};
+    localparam logic signed [ACC-1:0]   ROUND_UP = ACC'((1 << FRAC) - 1);
+    localparam logic        [WIDTH-1:0] SIGN_BIT = {1'b1, {(WIDTH - 1){1'b0}}};
+
+    // c + 256 saturates for a top nibble of 0111, c - 256 for 1000, which
+    // are picks 15 and 0 of the offset top nibble
+    localparam int NEAR_TOP    = 16 * (NIBBLES - 1) + 15;
+    localparam int NEAR_BOTTOM = 16 * (NIBBLES - 1);
+
+    // -------------------------------------------------------------------------
+    // Word helpers
+    // -------------------------------------------------------------------------
+    // Bit tests rather than comparisons, so no carry chain follows a sum
+    function automatic logic above_word(input logic signed [WIDE-1:0] value);
+        above_word = !value[WIDE-1] && value[WIDE-2:WIDTH-1] != '0;
+    endfunction
+
+    function automatic logic below_word(input logic signed [WIDE-1:0] value);
+        below_word = value[WIDE-1] && value[WIDE-2:WIDTH-1] != '1;
+    endfunction
+
+    function automatic logic signed [WIDTH-1:0] saturate(input logic signed [WIDE-1:0] value);
+        if (above_word(value))
+            saturate = WORD_MAX;
+        else if (below_word(value))
+            saturate = WORD_MIN;
+        else
+            saturate = WIDTH'(value);
+    endfunction
+
+    // s_pos: value >= -1, s_neg: value >= +1, at full width
+    function automatic logic at_least_minus_one(input logic signed [WIDE-1:0] value);
+        at_least_minus_one = !value[WIDE-1] || value[WIDE-2:FRAC] == '1;
+    endfunction
+
+    function automatic logic at_least_one(input logic signed [WIDE-1:0] value);
+        at_least_one = !value[WIDE-1] && value[WIDE-2:FRAC] != '0;
+    endfunction
+
+    // One-hot nibbles of c + 2048
+    function automatic logic [NIBBLES*16-1:0] picks(input logic [WIDTH-1:0] value);
+        logic [WIDTH-1:0] offset;
+
+        offset = value ^ SIGN_BIT;
+        for (int k = 0; k < NIBBLES; k++)
+            picks[16*k +: 16] = 16'(1) << offset[4*k +: 4];
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Terms of the static words
+    // -------------------------------------------------------------------------
+    // With y = c + x unsaturated the recursion is
+    //   c(n+2) = x (fn2 - fd2) - floor(fd2 c(n) / 256)
+    // so x only selects an addend and the product sees c alone. The product
+    // is summed from multiples of fd2 picked by the nibbles of c + 2048, and
+    // -floor(p / 256) = (255 - p) >>> 8 turns the floor into a shift. Where y
+    // or c itself saturates, c(n+2) is a constant of the words.
+    logic signed [WIDTH:0]      difference;
+    logic signed [ACC-1:0]      addend_pos, addend_neg;
+    logic signed [MULTIPLE-1:0] multiple [16];
+    logic signed [WIDE-1:0]     top_floor;
+    logic signed [WIDTH-1:0]    c_top, c_bottom, c_max_neg, c_min_pos;
+
+    always_comb begin
+        difference = (WIDTH + 1)'(fn2) - (WIDTH + 1)'(fd2);
+        addend_pos = (ACC'(difference) <<< FRAC) + ROUND_UP + (ACC'(fd2) <<< (WIDTH - 1));
+        addend_neg = ROUND_UP + (ACC'(fd2) <<< (WIDTH - 1)) - (ACC'(difference) <<< FRAC);
+        for (int k = 0; k < 16; k++)
+            multiple[k] = -(MULTIPLE'(fd2) * MULTIPLE'(k));
+
+        // y = +max (x = +1), y = min (x = -1), c = max with x = -1, c = min with x = +1
+        top_floor = WIDE'((PRODUCT'(fd2) * PRODUCT'(WORD_MAX)) >>> FRAC);
+        c_top     = saturate(WIDE'(fn2) - top_floor);
+        c_bottom  = saturate((WIDE'(fd2) <<< (WIDTH - 1 - FRAC)) - WIDE'(fn2));
+        c_max_neg = saturate(WIDE'(fd2) - WIDE'(fn2) - top_floor);
+        c_min_pos = saturate(WIDE'(fn2) + WIDE'(fd2) * WIDE'(7));
+    end
+
+    // -------------------------------------------------------------------------
+    // Sequencing
+    // -------------------------------------------------------------------------
+    // Even and odd samples form two independent recursions (z^-2), so each
+    // has two clock periods from c(n) to c(n+2). phase is the parity of the
+    // current sample.
+    logic started;      // x(0) has been captured
+    logic primed;       // sample 0 is over
+    logic phase;
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            started <= 1'b0;
+        else
+            started <= 1'b1;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase  <= 1'b0;
+            primed <= 1'b0;
+        end else if (started) begin
+            phase  <= ~phase;
+            primed <= 1'b1;
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Recursions
+    // -------------------------------------------------------------------------
+    // The state holds c as one-hot nibble picks of the unsaturated sum plus
+    // two overflow flags, so neither saturation nor a select decoder sits in
+    // the two-period loop.
+    for (genvar r = 0; r < 2; r++) begin : recursion
+        logic                      x_state;     // x of the last sample of this parity
+        logic                      over_max;    // c saturated at the top
+        logic                      over_min;    // c saturated at the bottom
+        logic [NIBBLES*16-1:0]     c_picks;     // nibbles of c + 2048, one-hot
+
+        logic                      near_top, near_bottom;
+        logic                      fixed;
+        logic signed [WIDTH-1:0]   fixed_value;
+        logic signed [ACC-1:0]     high, middle, low, addend;
+        logic        [ACC-1:0]     sum_a, carry_a, sum_b, carry_b;
+        logic signed [ACC-1:0]     total;
+        logic signed [WIDE-1:0]    sum;
+        logic                      next_max, next_min;
+        logic [NIBBLES*16-1:0]     next_picks;
+        logic                      next_pos, next_neg;
+
+        // x capture on the falling edge of this parity's sample
+        always_ff @(negedge clk or negedge rst_n) begin
+            if (!rst_n)
+                x_state <= 1'b0;
+            else if (phase == 1'(r))
+                x_state <= x;
+        end
+
+        always_comb begin
+            // Cases fixed by saturation, known early from the state
+            near_top    = over_max || c_picks[NEAR_TOP];
+            near_bottom = over_min || c_picks[NEAR_BOTTOM];
+            if (x_state && over_min) begin
+                fixed       = 1'b1;
+                fixed_value = c_min_pos;
+            end else if (!x_state && over_max) begin
+                fixed       = 1'b1;
+                fixed_value = c_max_neg;
+            end else if (x_state && near_top) begin
+                fixed       = 1'b1;
+                fixed_value = c_top;
+            end else if (!x_state && near_bottom) begin
+                fixed       = 1'b1;
+                fixed_value = c_bottom;
+            end else begin
+                fixed       = 1'b0;
+                fixed_value = '0;
+            end
+
+            // Nibble products
+            high   = '0;
+            middle = '0;
+            low    = '0;
+            for (int k = 0; k < 16; k++) begin
+                high   |= {ACC{c_picks[32 + k]}} & (ACC'(multiple[k]) <<< 8);
+                middle |= {ACC{c_picks[16 + k]}} & (ACC'(multiple[k]) <<< 4);
+                low    |= {ACC{c_picks[k]}} & ACC'(multiple[k]);
+            end
+            addend = x_state ? addend_pos : addend_neg;
+
+            // Carry-save reduction, x last because it arrives half a period late
+            sum_a   = high ^ middle ^ low;
+            carry_a = ((high & middle) | (high & low) | (middle & low)) << 1;
+            sum_b   = sum_a ^ carry_a ^ addend;
+            carry_b = ((sum_a & carry_a) | (sum_a & addend) | (carry_a & addend)) << 1;
+            total   = signed'(sum_b + carry_b);
+            sum     = WIDE'(total >>> FRAC);
+
+            // Next state and this recursion's output bits
+            if (fixed) begin
+                next_max   = 1'b0;
+                next_min   = 1'b0;
+                next_picks = picks(fixed_value);
+                next_pos   = at_least_minus_one(WIDE'(fixed_value));
+                next_neg   = at_least_one(WIDE'(fixed_value));
+            end else begin
+                next_max   = above_word(sum);
+                next_min   = below_word(sum);
+                next_picks = picks(WIDTH'(sum));
+                next_pos   = at_least_minus_one(sum);
+                next_neg   = at_least_one(sum);
+            end
+        end
+
+        // c(n+2) loads at the start of sample n+2
+        always_ff @(posedge clk or negedge rst_n) begin
+            if (!rst_n) begin
+                over_max <= 1'b0;
+                over_min <= 1'b0;
+                c_picks  <= picks('0);
+            end else if (primed && phase != 1'(r)) begin
+                over_max <= next_max;
+                over_min <= next_min;
+                c_picks  <= next_picks;
+            end
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Output bits on the rising edge
+    // -------------------------------------------------------------------------
+    // s_pos and s_neg launch on the rise so the output flop, clocked on the
+    // later gated falling edge, gets half a period of hold.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            s_pos <= 1'b1;
+            s_neg <= 1'b0;
+        end else if (primed) begin
+            s_pos <= phase ? recursion[0].next_pos : recursion[1].next_pos;
+            s_neg <= phase ? recursion[0].next_neg : recursion[1].next_neg;
+        end
+    end
+
+endmodule
