@@ -7,7 +7,7 @@ bias_start: constant-gm bias start-up from PD release and from a supply ramp
 vsa  sa   0 {vdd}
 rsa  sa   vda 1
 vla  vla  0 {vdd}
-vpd  pdin 0 pwl(0 0 1u 0 1.05u {vdd})
+vpd  pdin 0 pwl(0 0 1u 0 1.0001u {vdd})
 xpd  pda  pdin vla 0 sg13g2_inv_1
 xa   vda  0 pda vbpa vbna bias
 cwa1 vbpa 0 200f

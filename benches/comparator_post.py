@@ -11,9 +11,10 @@ import numpy as np
 
 COLUMNS = ["time", "v(clk)", "v(q)", "v(inp)", "v(inn)", "i(vdd)",
            "v(rmp)", "v(amp)", "v(srcp)", "v(srcn)"]
-POINTS_MV = [("0p1", 0.1), ("1", 1.0), ("10", 10.0), ("100", 100.0)]
+POINTS_MV = [("1", 1.0), ("10", 10.0), ("100", 100.0)]
 CNODE = 0.5e-12
 SETTLED = 8
+KICK_WINDOW = 1e-3
 
 
 class WaveformError(ValueError):
@@ -147,12 +148,16 @@ def thresholds(records):
 
 
 def kickback(data, records, vdd):
-    """Worst single-ended and differential disturbance of the input pins per clock."""
+    """Worst single-ended and differential disturbance of the input pins per clock.
+
+    Only ramp clocks near zero input count, where the ramp itself moves the pins
+    by less than 0.1 mV in a clock.
+    """
     time = data["time"]
     worst_single = 0.0
     worst_difference = 0.0
     for record in records:
-        if record["amp"] != 0:
+        if record["amp"] != 0 or abs(record["vin"]) > KICK_WINDOW:
             continue
         start = record["edge"] - 20e-12
         window = (time >= start) & (time <= record["stop"] - 20e-12)

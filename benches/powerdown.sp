@@ -27,12 +27,15 @@ set num_threads=1
 save i(vdda)
 tran 100p 1.5u 0 100p
 meas tran i_running avg i(vdda) from=1.3u to=1.5u
+let i_ua = -1e6 * i_running
+print i_ua
+
+* the second run is a new plot, so the first figure is read as tran1.i_ua
 alter @vckr[pulse] = [ 0 0 0 50p 50p 1.5125n 3.125n ]
 tran 100p 1.5u 0 100p
 meas tran i_stopped avg i(vdda) from=1.3u to=1.5u
-let i_ua = -1e6 * i_running
 let i_stopped_ua = -1e6 * i_stopped
-let clock_share_ua = i_ua - i_stopped_ua
-print i_ua i_stopped_ua clock_share_ua
+let clock_share_ua = tran1.i_ua - i_stopped_ua
+print i_stopped_ua clock_share_ua
 .endc
 .end

@@ -44,12 +44,13 @@ set_input_delay -clock clk 0.0 [get_ports rst_n]
 # while rst_n is low, so paths from them are not timed.
 set_false_path -from [get_ports {fn2[*] fd2[*]}]
 
-# Each recursion (even and odd samples) loads its c and x registers every
+# Each recursion (even and odd samples) loads its state and x registers every
 # second period, and the output bits take its result in the period that
 # follows its load, so its paths have two periods (1.5 from the x registers,
 # which load on the falling edge). Hold stays at the launch edge.
-set recursion_starts [get_cells {recursion*c_state* recursion*x_state*}]
-set recursion_ends   [get_cells {recursion*c_state* s_pos* s_neg*}]
+set recursion_state  {recursion*c_picks* recursion*over_max* recursion*over_min*}
+set recursion_starts [get_cells [concat $recursion_state {recursion*x_state*}]]
+set recursion_ends   [get_cells [concat $recursion_state {s_pos* s_neg*}]]
 set_multicycle_path -setup 2 -from $recursion_starts -to $recursion_ends
 set_multicycle_path -hold  1 -from $recursion_starts -to $recursion_ends
 

@@ -15,6 +15,8 @@ Q_TARGET = 80.0
 Q_START = 8
 FIT_SPAN = 0.12           # fraction of f0 on each side used by the pole fit
 RING_CYCLES = (5, 100)    # envelope ratio taken between these cycles after the kick
+FIT_FLOOR = 0.02
+MIN_FIT_CYCLES = 10
 FIXTURE = spice.ROOT / "benches" / "loaded_resonator.spice"
 
 
@@ -37,7 +39,8 @@ def pole_fit(frequency, response, span=FIT_SPAN):
     window = np.abs(frequency - peak) <= span * peak
     if np.count_nonzero(window) < 5:
         raise ValueError("too few points around the peak for a pole fit")
-    s = 2j * math.pi * frequency[window]
+    # s is taken in units of the peak's angular frequency to keep the fit well conditioned
+    s = 1j * frequency[window] / peak
     basis = np.column_stack([np.ones_like(s), s, s * s])
     coefficients, *_ = np.linalg.lstsq(basis, 1.0 / response[window], rcond=None)
     poles = np.roots(coefficients[::-1])
@@ -45,14 +48,17 @@ def pole_fit(frequency, response, span=FIT_SPAN):
     if pole.imag <= 0:
         raise ValueError("no complex pole pair near the peak")
     natural = abs(pole)
-    return natural / (2 * math.pi), natural / (-2.0 * pole.real)
+    return natural * peak, natural / (-2.0 * pole.real)
 
 
 def ring_envelope(time, signal, f0, kick_time, cycles=RING_CYCLES):
     """Q from the envelope decay after a kick, and the envelope ratio late over early.
 
-    The envelope is the peak magnitude over each resonance cycle. A growing
-    ring gives a negative Q and a ratio above one.
+    The envelope is half the peak-to-peak swing in each resonance cycle, so a
+    differential offset does not count. The decay is fitted only while the
+    envelope stays above FIT_FLOOR of the first cycle, where the record is
+    still above its own floor. A growing ring gives a negative Q and a ratio
+    above one.
     """
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
@@ -64,20 +70,22 @@ def ring_envelope(time, signal, f0, kick_time, cycles=RING_CYCLES):
     first, last = cycles
     if time[-1] < kick_time + (last + 1) * period:
         raise ValueError("ring-down record ends before the last envelope cycle")
-    signal = signal - np.mean(signal[time > kick_time + first * period])
     envelope = []
     for cycle in range(first, last + 1):
         start = kick_time + cycle * period
         inside = (time >= start) & (time < start + period)
         if np.count_nonzero(inside) < 4:
             raise ValueError("ring-down record is too coarse for its resonance")
-        envelope.append(np.max(np.abs(signal[inside])))
+        envelope.append(np.ptp(signal[inside]) / 2)
     envelope = np.array(envelope)
     if envelope[0] <= 0:
         raise ValueError("no ring after the kick")
     tail = envelope[-1] / envelope[0]
-    cycle_numbers = np.arange(first, last + 1)
-    slope = np.polyfit(cycle_numbers, np.log(np.maximum(envelope, envelope[0] * 1e-9)), 1)[0]
+
+    above = envelope >= FIT_FLOOR * envelope[0]
+    fitted = max(MIN_FIT_CYCLES, int(np.argmin(above)) if not above.all() else envelope.size)
+    cycle_numbers = np.arange(first, last + 1)[:fitted]
+    slope = np.polyfit(cycle_numbers, np.log(np.maximum(envelope[:fitted], 1e-30)), 1)[0]
     q = math.inf if slope == 0 else -math.pi / slope
     return q, tail
 
@@ -211,10 +219,10 @@ CLOCK_PERIOD = 3.125e-9
 KICK_TIME = 30e-9
 
 
-def ring_down(corner, f_code, q_code, f0, directory, name, header=None):
+def ring_down(corner, f_code, q_code, f0, directory, name, header=None, cycles=RING_CYCLES):
     """Q and envelope ratio after one DAC pulse, comparator clocked, input grounded."""
     header = header or corner.header
-    stop = KICK_TIME + (RING_CYCLES[1] + 2) / f0
+    stop = KICK_TIME + (cycles[1] + 2) / f0
     deck = (DECK_HEAD.format(title="ring-down", fixture=FIXTURE, vdd=corner.vdd)
             + RING_BODY.format(vdd=corner.vdd, half=CLOCK_PERIOD / 2 - 40e-12, period=CLOCK_PERIOD,
                                kick=KICK_TIME, kick_edge=KICK_TIME + 40e-12,
@@ -223,4 +231,4 @@ def ring_down(corner, f_code, q_code, f0, directory, name, header=None):
                                codes=_codes(f_code, q_code, corner.vdd), stop=stop, name=name))
     spice.run(deck, directory, name, header=header, netlist=corner.netlist)
     table = spice.read_table(directory / f"{name}.txt", 1)
-    return ring_envelope(table[:, 0], table[:, 1], f0, KICK_TIME + CLOCK_PERIOD / 2)
+    return ring_envelope(table[:, 0], table[:, 1], f0, KICK_TIME + CLOCK_PERIOD / 2, cycles)

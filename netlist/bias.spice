@@ -5,8 +5,8 @@
 .subckt bias VDD VSS PD VBP VBN
 
 * ---- Core ----------------------------------------------------------------------
-* Each core device is a pair of unit mirror devices, so VBP and VBN are the
-* contract's gate voltages at twice the unit current.
+* Every core device is two unit devices, so VBP and VBN carry the unit gate
+* voltages at twice the unit current.
 XMP1  VBN   VBP  VDD  VDD  sg13_lv_pmos w=8u l=0.5u m=2      ; unit PMOS x2, 20 uA into the VBN diode
 XMP2  VBP   VBP  VDD  VDD  sg13_lv_pmos w=8u l=0.5u m=2      ; unit PMOS x2, VBP diode
 XMN1  VBN   VBN  VSS  VSS  sg13_lv_nmos w=2.2u l=0.5u m=2    ; unit NMOS x2, 10% wide to cancel the drain-voltage errors of MP1 and the unit

@@ -12,12 +12,12 @@ XMCN  CLKB  CLK   VSS   VSS  sg13_lv_nmos w=2u  l=0.13u
 * PMOS inputs because the node common mode sits at 0.35 to 0.55 V, below an NMOS
 * threshold at the slow corner.
 XMT   TAIL  CLKB  VDD   VDD  sg13_lv_pmos w=16u l=0.13u      ; tail switch, evaluates while CLK is high
-XM1   XP    INP   TAIL  VDD  sg13_lv_pmos w=12u l=0.18u      ; input pair, L 0.18 for its lower threshold at slow, WL 2.2 um2 for 2 mV pair sigma
-XM2   XN    INN   TAIL  VDD  sg13_lv_pmos w=12u l=0.18u
+XM1   XP    INP   TAIL  VDD  sg13_lv_pmos w=12u l=0.25u      ; input pair, WL 3 um2 for 1.8 mV pair sigma, L 0.25 for less length mismatch and a lower threshold at slow
+XM2   XN    INN   TAIL  VDD  sg13_lv_pmos w=12u l=0.25u
 XM3   OP    ON    XP    VDD  sg13_lv_pmos w=2u  l=0.13u      ; latch PMOS, wider adds more output load than drive
 XM4   ON    OP    XN    VDD  sg13_lv_pmos w=2u  l=0.13u
-XM5   OP    ON    VSS   VSS  sg13_lv_nmos w=1u  l=0.25u      ; latch NMOS, L 0.25 conducts 2.6x more than L 0.13 near threshold at slow
-XM6   ON    OP    VSS   VSS  sg13_lv_nmos w=1u  l=0.25u
+XM5   OP    ON    VSS   VSS  sg13_lv_nmos w=1.5u l=0.25u     ; latch NMOS, L 0.25 conducts 2.6x more than L 0.13 near threshold at slow
+XM6   ON    OP    VSS   VSS  sg13_lv_nmos w=1.5u l=0.25u
 
 * ---- Reset -----------------------------------------------------------------------
 * Only the outputs are cleared. XP and XN then fall through the latch PMOS to about

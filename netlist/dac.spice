@@ -32,7 +32,7 @@ XD1    VDD VSS CLK  CD1  dac_inv
 XD2    VDD VSS CD1  CD2  dac_inv
 XD3    VDD VSS CD2  CD3  dac_inv
 XD4    VDD VSS CD3  CLKD dac_inv
-XCD1   CD1  VSS cap_cmim w=3u l=3u
+XCD1   CD1  VSS cap_cmim w=3u l=3u                          ; 14 fF, 460 ps to WIN at tt
 XCD2   CD2  VSS cap_cmim w=3u l=3u
 XCD3   CD3  VSS cap_cmim w=3u l=3u
 XWIN   VDD VSS CLKD WIN  dac_inv
@@ -45,19 +45,19 @@ XGPN   VDD VSS WIN  VB   GPN  dac_nand
 XGNN   VDD VSS GPP  GNN  dac_inv
 XGNP   VDD VSS GPN  GNP  dac_inv
 
-* IB cell, 48 uA, 12 sub-units of 4 uA
-XMBS   SPB  VBP  VDD  VDD  sg13_lv_pmos w=3.2u l=0.5u m=12
-XMBP1  N2P  GPP  SPB  VDD  sg13_lv_pmos w=2u   l=0.13u
+* IB cell
+XMBS   SPB  VBP  VDD  VDD  sg13_lv_pmos w=3.2u l=0.5u m=12   ; 0.4 unit each, IB/IA = 12/5 for b/a
+XMBP1  N2P  GPP  SPB  VDD  sg13_lv_pmos w=2u   l=0.13u        ; 30 mV drop at 48 uA
 XMBP2  N2N  GPN  SPB  VDD  sg13_lv_pmos w=2u   l=0.13u
 XMBP3  DUMP WIN  SPB  VDD  sg13_lv_pmos w=2u   l=0.13u
-XMBK   SNB  VBN  VSS  VSS  sg13_lv_nmos w=0.8u l=0.5u m=12
-XMBN1  N2N  GNN  SNB  VSS  sg13_lv_nmos w=1u   l=0.13u
+XMBK   SNB  VBN  VSS  VSS  sg13_lv_nmos w=0.8u l=0.5u m=12   ; 0.4 NMOS unit each
+XMBN1  N2N  GNN  SNB  VSS  sg13_lv_nmos w=1u   l=0.13u        ; 30 mV drop at 48 uA
 XMBN2  N2P  GNP  SNB  VSS  sg13_lv_nmos w=1u   l=0.13u
 XMBN3  DUMP WINB SNB  VSS  sg13_lv_nmos w=1u   l=0.13u
 
-* IA cell, 20 uA, 5 sub-units, polarity opposite to IB
-XMAS   SPA  VBP  VDD  VDD  sg13_lv_pmos w=3.2u l=0.5u m=5
-XMAP1  N1N  GPP  SPA  VDD  sg13_lv_pmos w=1u   l=0.13u
+* IA cell, polarity opposite to IB
+XMAS   SPA  VBP  VDD  VDD  sg13_lv_pmos w=3.2u l=0.5u m=5    ; 20 uA
+XMAP1  N1N  GPP  SPA  VDD  sg13_lv_pmos w=1u   l=0.13u        ; half the IB switch for half the current
 XMAP2  N1P  GPN  SPA  VDD  sg13_lv_pmos w=1u   l=0.13u
 XMAP3  DUMP WIN  SPA  VDD  sg13_lv_pmos w=1u   l=0.13u
 XMAK   SNA  VBN  VSS  VSS  sg13_lv_nmos w=0.8u l=0.5u m=5
@@ -66,7 +66,7 @@ XMAN2  N1N  GNP  SNA  VSS  sg13_lv_nmos w=0.5u l=0.13u
 XMAN3  DUMP WINB SNA  VSS  sg13_lv_nmos w=0.5u l=0.13u
 
 * dump clamp, a weak diode inverter near the node common mode, off in power-down
-XMDN   DUMP DUMP VSS  VSS  sg13_lv_nmos w=0.3u l=1u
+XMDN   DUMP DUMP VSS  VSS  sg13_lv_nmos w=0.3u l=1u           ; a few uA, absorbs source-sink mismatch
 XMDP   DUMP DUMP DCL  DCL  sg13_lv_pmos w=0.6u l=1u
 XMDS   DCL  PD   VDD  VDD  sg13_lv_pmos w=0.6u l=0.13u
 .ends dac

@@ -18,14 +18,14 @@ module lookahead_filter #(
 
     localparam int ACC      = 2 * WIDTH + 1;
     localparam int WIDE     = ACC - FRAC;
-    localparam int PRODUCT  = 2 * WIDTH;
     localparam int MULTIPLE = WIDTH + 4;
     localparam int NIBBLES  = WIDTH / 4;
 
-    localparam logic signed [WIDTH-1:0] WORD_MAX = {1'b0, {(WIDTH - 1){1'b1}}};
-    localparam logic signed [WIDTH-1:0] WORD_MIN = {1'b1, {(WIDTH - 1){1'b0}}};
-    localparam logic signed [ACC-1:0]   ROUND_UP = ACC'((1 << FRAC) - 1);
-    localparam logic        [WIDTH-1:0] SIGN_BIT = {1'b1, {(WIDTH - 1){1'b0}}};
+    localparam logic signed [WIDTH-1:0] WORD_MAX  = {1'b0, {(WIDTH - 1){1'b1}}};
+    localparam logic signed [WIDTH-1:0] WORD_MIN  = {1'b1, {(WIDTH - 1){1'b0}}};
+    localparam logic signed [ACC-1:0]   ROUND_UP  = ACC'((1 << FRAC) - 1);
+    localparam logic signed [ACC-1:0]   INVERSION = ACC'((1 << 8) + (1 << 4) + 1);
+    localparam logic        [WIDTH-1:0] SIGN_BIT  = {1'b1, {(WIDTH - 1){1'b0}}};
 
     // c + 256 saturates for a top nibble of 0111, c - 256 for 1000, which
     // are picks 15 and 0 of the offset top nibble
@@ -87,18 +87,36 @@ module lookahead_filter #(
     logic signed [WIDTH-1:0]    c_top, c_bottom, c_max_neg, c_min_pos;
 
     always_comb begin
+        // k fd2 from seven shared sums
+        multiple[0]  = '0;
+        multiple[1]  = MULTIPLE'(fd2);
+        multiple[2]  = multiple[1] <<< 1;
+        multiple[4]  = multiple[1] <<< 2;
+        multiple[8]  = multiple[1] <<< 3;
+        multiple[3]  = multiple[2] + multiple[1];
+        multiple[5]  = multiple[4] + multiple[1];
+        multiple[7]  = multiple[8] - multiple[1];
+        multiple[9]  = multiple[8] + multiple[1];
+        multiple[11] = multiple[8] + multiple[3];
+        multiple[13] = (multiple[8] <<< 1) - multiple[3];
+        multiple[15] = (multiple[8] <<< 1) - multiple[1];
+        multiple[6]  = multiple[3] <<< 1;
+        multiple[10] = multiple[5] <<< 1;
+        multiple[12] = multiple[3] <<< 2;
+        multiple[14] = multiple[7] <<< 1;
+
+        // The nibble products enter inverted, -m = ~m + 1, so the three ones
+        // (at bits 8, 4 and 0) join the addend.
         difference = (WIDTH + 1)'(fn2) - (WIDTH + 1)'(fd2);
-        addend_pos = (ACC'(difference) <<< FRAC) + ROUND_UP + (ACC'(fd2) <<< (WIDTH - 1));
-        addend_neg = ROUND_UP + (ACC'(fd2) <<< (WIDTH - 1)) - (ACC'(difference) <<< FRAC);
-        for (int k = 0; k < 16; k++)
-            multiple[k] = -(MULTIPLE'(fd2) * MULTIPLE'(k));
+        addend_pos = ROUND_UP + INVERSION + (ACC'(fd2) <<< (WIDTH - 1)) + (ACC'(difference) <<< FRAC);
+        addend_neg = ROUND_UP + INVERSION + (ACC'(fd2) <<< (WIDTH - 1)) - (ACC'(difference) <<< FRAC);
 
         // y = +max (x = +1), y = min (x = -1), c = max with x = -1, c = min with x = +1
-        top_floor = WIDE'((PRODUCT'(fd2) * PRODUCT'(WORD_MAX)) >>> FRAC);
+        top_floor = WIDE'(((ACC'(fd2) <<< (WIDTH - 1)) - ACC'(fd2)) >>> FRAC);
         c_top     = saturate(WIDE'(fn2) - top_floor);
         c_bottom  = saturate((WIDE'(fd2) <<< (WIDTH - 1 - FRAC)) - WIDE'(fn2));
         c_max_neg = saturate(WIDE'(fd2) - WIDE'(fn2) - top_floor);
-        c_min_pos = saturate(WIDE'(fn2) + WIDE'(fd2) * WIDE'(7));
+        c_min_pos = saturate(WIDE'(fn2) + WIDE'(multiple[7]));
     end
 
     // -------------------------------------------------------------------------
@@ -134,6 +152,32 @@ module lookahead_filter #(
     // The state holds c as one-hot nibble picks of the unsaturated sum plus
     // two overflow flags, so neither saturation nor a select decoder sits in
     // the two-period loop.
+    typedef struct packed {
+        logic [NIBBLES*16-1:0] picks;
+        logic                  over_max;
+        logic                  over_min;
+        logic                  pos;
+        logic                  neg;
+    } step_t;
+
+    function automatic step_t finish(input logic                    fixed,
+                                     input logic signed [WIDTH-1:0] fixed_value,
+                                     input logic signed [WIDE-1:0]  sum);
+        if (fixed) begin
+            finish.picks    = picks(fixed_value);
+            finish.over_max = 1'b0;
+            finish.over_min = 1'b0;
+            finish.pos      = at_least_minus_one(WIDE'(fixed_value));
+            finish.neg      = at_least_one(WIDE'(fixed_value));
+        end else begin
+            finish.picks    = picks(WIDTH'(sum));
+            finish.over_max = above_word(sum);
+            finish.over_min = below_word(sum);
+            finish.pos      = at_least_minus_one(sum);
+            finish.neg      = at_least_one(sum);
+        end
+    endfunction
+
     for (genvar r = 0; r < 2; r++) begin : recursion
         logic                      x_state;     // x of the last sample of this parity
         logic                      over_max;    // c saturated at the top
@@ -141,15 +185,11 @@ module lookahead_filter #(
         logic [NIBBLES*16-1:0]     c_picks;     // nibbles of c + 2048, one-hot
 
         logic                      near_top, near_bottom;
-        logic                      fixed;
-        logic signed [WIDTH-1:0]   fixed_value;
+        logic signed [WIDTH-1:0]   fixed_pos, fixed_neg;
         logic signed [ACC-1:0]     high, middle, low, addend;
         logic        [ACC-1:0]     sum_a, carry_a, sum_b, carry_b;
         logic signed [ACC-1:0]     total;
-        logic signed [WIDE-1:0]    sum;
-        logic                      next_max, next_min;
-        logic [NIBBLES*16-1:0]     next_picks;
-        logic                      next_pos, next_neg;
+        step_t                     next;
 
         // x capture on the falling edge of this parity's sample
         always_ff @(negedge clk or negedge rst_n) begin
@@ -160,34 +200,20 @@ module lookahead_filter #(
         end
 
         always_comb begin
-            // Cases fixed by saturation, known early from the state
+            // Cases fixed by saturation
             near_top    = over_max || c_picks[NEAR_TOP];
             near_bottom = over_min || c_picks[NEAR_BOTTOM];
-            if (x_state && over_min) begin
-                fixed       = 1'b1;
-                fixed_value = c_min_pos;
-            end else if (!x_state && over_max) begin
-                fixed       = 1'b1;
-                fixed_value = c_max_neg;
-            end else if (x_state && near_top) begin
-                fixed       = 1'b1;
-                fixed_value = c_top;
-            end else if (!x_state && near_bottom) begin
-                fixed       = 1'b1;
-                fixed_value = c_bottom;
-            end else begin
-                fixed       = 1'b0;
-                fixed_value = '0;
-            end
+            fixed_pos   = over_min ? c_min_pos : c_top;
+            fixed_neg   = over_max ? c_max_neg : c_bottom;
 
             // Nibble products
             high   = '0;
             middle = '0;
             low    = '0;
             for (int k = 0; k < 16; k++) begin
-                high   |= {ACC{c_picks[32 + k]}} & (ACC'(multiple[k]) <<< 8);
-                middle |= {ACC{c_picks[16 + k]}} & (ACC'(multiple[k]) <<< 4);
-                low    |= {ACC{c_picks[k]}} & ACC'(multiple[k]);
+                high   |= {ACC{c_picks[32 + k]}} & (~ACC'(multiple[k]) <<< 8);
+                middle |= {ACC{c_picks[16 + k]}} & (~ACC'(multiple[k]) <<< 4);
+                low    |= {ACC{c_picks[k]}} & ~ACC'(multiple[k]);
             end
             addend = x_state ? addend_pos : addend_neg;
 
@@ -197,22 +223,11 @@ module lookahead_filter #(
             sum_b   = sum_a ^ carry_a ^ addend;
             carry_b = ((sum_a & carry_a) | (sum_a & addend) | (carry_a & addend)) << 1;
             total   = signed'(sum_b + carry_b);
-            sum     = WIDE'(total >>> FRAC);
 
-            // Next state and this recursion's output bits
-            if (fixed) begin
-                next_max   = 1'b0;
-                next_min   = 1'b0;
-                next_picks = picks(fixed_value);
-                next_pos   = at_least_minus_one(WIDE'(fixed_value));
-                next_neg   = at_least_one(WIDE'(fixed_value));
-            end else begin
-                next_max   = above_word(sum);
-                next_min   = below_word(sum);
-                next_picks = picks(WIDTH'(sum));
-                next_pos   = at_least_minus_one(sum);
-                next_neg   = at_least_one(sum);
-            end
+            if (x_state)
+                next = finish(over_min || near_top, fixed_pos, WIDE'(total >>> FRAC));
+            else
+                next = finish(over_max || near_bottom, fixed_neg, WIDE'(total >>> FRAC));
         end
 
         // c(n+2) loads at the start of sample n+2
@@ -222,9 +237,9 @@ module lookahead_filter #(
                 over_min <= 1'b0;
                 c_picks  <= picks('0);
             end else if (primed && phase != 1'(r)) begin
-                over_max <= next_max;
-                over_min <= next_min;
-                c_picks  <= next_picks;
+                over_max <= next.over_max;
+                over_min <= next.over_min;
+                c_picks  <= next.picks;
             end
         end
     end
@@ -239,8 +254,8 @@ module lookahead_filter #(
             s_pos <= 1'b1;
             s_neg <= 1'b0;
         end else if (primed) begin
-            s_pos <= phase ? recursion[0].next_pos : recursion[1].next_pos;
-            s_neg <= phase ? recursion[0].next_neg : recursion[1].next_neg;
+            s_pos <= phase ? recursion[0].next.pos : recursion[1].next.pos;
+            s_neg <= phase ? recursion[0].next.neg : recursion[1].next.neg;
         end
     end
 

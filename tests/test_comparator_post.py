@@ -163,8 +163,8 @@ def test_negative_hysteresis_keeps_its_sign():
 
 
 def test_kick_takes_the_worst_cycle_in_either_order():
-    first = post.figures(build(kicks={5: 4e-3, 25: 9e-3}), VDD)
-    second = post.figures(build(kicks={5: 9e-3, 25: 4e-3}), VDD)
+    first = post.figures(build(kicks={9: 4e-3, 30: 9e-3}), VDD)
+    second = post.figures(build(kicks={9: 9e-3, 30: 4e-3}), VDD)
     assert first["kick_mv"] == pytest.approx(9.0, rel=0.05)
     assert second["kick_mv"] == pytest.approx(9.0, rel=0.05)
     assert first["kick_fc"] == pytest.approx(9e-3 * post.CNODE * 1e15, rel=0.05)

@@ -1,0 +1,28 @@
+# ==============================================================================
+# report_corner.tcl : slack of the routed filter at one corner
+# ==============================================================================
+# One corner per session, so no clock latency mixes two corners.
+foreach name {ODB SDC SPEF LIBERTY} {
+    if {![info exists ::env($name)] || ![file readable $::env($name)]} {
+        puts "error: $name is not a readable file"
+        exit 1
+    }
+}
+
+read_db      $::env(ODB)
+read_liberty $::env(LIBERTY)
+read_sdc     $::env(SDC)
+read_spef    $::env(SPEF)
+set_propagated_clock [all_clocks]
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+puts "setup_slack = [format %.4f [sta::worst_slack_cmd max]]"
+puts "hold_slack = [format %.4f [sta::worst_slack_cmd min]]"
+puts "unconstrained = [llength [sta::find_unconstrained_endpoints]]"
+
+report_checks -path_delay max -fields {fanout cap slew} -digits 3
+report_checks -path_delay min -fields {fanout cap slew} -digits 3
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "report complete"

@@ -1,0 +1,750 @@
+# ==============================================================================
+# blocks.py : block runs that set the loop model at a corner
+# ==============================================================================
+import dataclasses
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from model import loop, ntf, spice, trim
+from model.ntf import CENTRE_HZ, PERIOD
+
+JITTER = 1e-12             # bench clock, s rms on each DAC edge
+NOISE_HZ = 240e6
+SWEEP_SPAN = 0.03          # fraction of f0 on each side of the transfer sweeps
+SWEEP_POINTS = 121
+RESIDUAL_LIMIT = 5e-3      # V, node imbalance left by the DC cancel in the drive state
+FIT_LIMIT = 0.05           # relative, node equations against the AC records
+WINDOW_CLOCKS = 8
+WINDOW_SKIP = 2            # windows left out while the flop and bias settle
+RAMP = 1e-3                # V, comparator ramp from -RAMP to +RAMP and back
+RAMP_CLOCKS = 32
+RAMP_HOLD = 3
+SOURCE_OHMS = 100
+EDGE = 50e-12
+KICK = 40e-6               # A for 1 ns into N2, about the loop's own node swing
+KICK_TIME = 15e-9
+RING_SPAN = 100e-9
+RING_SETTLE = 5e-9         # left out after the kick
+RING_STEP = 100e-12
+RING_ORDER = 12
+RING_BAND = 0.2            # fraction of the trimmed f0 searched for the ring
+
+
+# ------------------------------------------------------------------------------
+# Block figures
+# ------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Transfers:
+    """Loaded resonator at one DAC state, from AC with bench sources.
+
+    gm_over_c2 is Gm/C^2 of Z21 = V2/I1.  n2_over_n1 is Z22/Z21 at f0, which is
+    (G1 + j w0 C)/Gm.  gm_in is |Zin/Z21| at f0, Zin being V2 over the
+    differential input behind the 100 ohm source.  fit_error is the largest
+    relative departure of Z21, Z22 and |Zin| from the node equations over
+    the sweep.
+    """
+
+    f0_hz: float
+    q: float
+    gm_over_c2: float
+    n2_over_n1: complex
+    gm_in: float
+    fit_error: float = 0.0
+
+    @property
+    def omega(self):
+        return 2.0 * math.pi * self.f0_hz
+
+    def node_terms(self):
+        """(C, Gm, G1, G2, N1 scale) of the node equations, with f0 and Q exact.
+
+        The two integrators need not have equal gm.  The model takes their
+        geometric mean, which keeps f0, and scales what enters N1 by the N1 to
+        N2 gm over that mean, which keeps Z21.
+        """
+        ratio = self.n2_over_n1
+        if not (self.gm_over_c2 > 0.0 and ratio.imag > 0.0 and self.gm_in > 0.0 and self.q > 0.5):
+            raise ValueError(f"loaded resonator transfers {self} do not fit two integrators in a loop")
+        time_constant = ratio.imag / self.omega
+        capacitance = 1.0 / (self.gm_over_c2 * time_constant)
+        forward = capacitance / time_constant
+        loss1 = ratio.real * forward
+        loss2 = self.omega * capacitance / self.q - loss1
+        square = self.omega ** 2 * capacitance ** 2 - loss1 * loss2
+        if not square > 0.0:
+            raise ValueError(f"loaded resonator transfers {self} give no resonance")
+        gm = math.sqrt(square)
+        return capacitance, gm, loss1, loss2, forward / gm
+
+
+@dataclass(frozen=True)
+class DacCurrents:
+    """Differential currents drawn from N1 and N2, for v = +1 and v = -1 (A)."""
+
+    ia_pos: float
+    ia_neg: float
+    ib_pos: float
+    ib_neg: float
+
+    def __post_init__(self):
+        values = (self.ia_pos, self.ia_neg, self.ib_pos, self.ib_neg)
+        if not all(math.isfinite(value) for value in values):
+            raise ValueError(f"DAC currents {self} are not finite")
+        if not (self.ia_pos * self.ia_neg < 0.0 and self.ib_pos * self.ib_neg < 0.0):
+            raise ValueError(f"DAC currents {self} do not reverse with v")
+        if not self.ia_pos * self.ib_pos < 0.0:
+            raise ValueError(f"DAC currents {self} draw IA and IB in the same sense")
+
+    @property
+    def ia(self):
+        return math.copysign(0.5 * (abs(self.ia_pos) + abs(self.ia_neg)), self.ia_pos)
+
+    @property
+    def ib(self):
+        return math.copysign(0.5 * (abs(self.ib_pos) + abs(self.ib_neg)), self.ib_pos)
+
+    @property
+    def ia_polarity(self):
+        return (abs(self.ia_pos) - abs(self.ia_neg)) / abs(self.ia)
+
+    @property
+    def ib_polarity(self):
+        return (abs(self.ib_pos) - abs(self.ib_neg)) / abs(self.ib)
+
+
+@dataclass(frozen=True)
+class TripPoints:
+    """Comparator input at which x turns to 1 on a rising ramp and to 0 on a falling one (V)."""
+
+    up: float
+    down: float
+
+    @property
+    def offset(self):
+        # the model adds its offset to the node, so it is minus the mean trip point
+        return -0.5 * (self.up + self.down)
+
+    @property
+    def hysteresis(self):
+        return self.up - self.down
+
+
+@dataclass(frozen=True)
+class NoiseEstimate:
+    """Input-referred density from .noise at 240 MHz with the DAC idle and driving (V/sqrt(Hz))."""
+
+    idle: float
+    drive: float
+    duty: float
+
+    @property
+    def density(self):
+        return math.sqrt((1.0 - self.duty) * self.idle ** 2 + self.duty * self.drive ** 2)
+
+
+@dataclass(frozen=True)
+class Ring:
+    """Strongest damped pole pair after a kick, with the DAC and comparator clocked."""
+
+    f0_hz: float
+    q: float
+    residual: float            # rms misfit over rms record
+
+
+@dataclass(frozen=True)
+class Terms:
+    codes: trim.Trim
+    idle: Transfers
+    drive: Transfers
+    ring: Ring
+    dac: DacCurrents
+    window: ntf.Pulse
+    trips: TripPoints
+    noise: NoiseEstimate
+    loop: loop.Loop
+    impairments: loop.Impairments
+    full_scale: float
+
+    def figures(self):
+        """Block terms as name and value, in the bench's units."""
+        resonator = self.loop.resonator
+        return {
+            "f_code": self.codes.f_code,
+            "q_code": self.codes.q_code,
+            "f0_mhz": self.codes.f0_hz / 1e6,
+            "q": self.codes.q,
+            "f0_drive_mhz": self.drive.f0_hz / 1e6,
+            "q_drive": self.drive.q,
+            "f0_ring_mhz": self.ring.f0_hz / 1e6,
+            "q_ring": self.ring.q,
+            "ring_residual_pct": 100.0 * self.ring.residual,
+            "f0_loop_mhz": resonator.f0 / 1e6,
+            "q_loop": resonator.q,
+            "fit_error_pct": 100.0 * max(self.idle.fit_error, self.drive.fit_error),
+            "gm_in_us": self.loop.gm_in * 1e6,
+            "ia_ua": self.dac.ia * 1e6,
+            "ib_ua": self.dac.ib * 1e6,
+            "ib_over_ia": self.dac.ib / self.dac.ia,
+            "ia_polarity_pct": self.dac.ia_polarity * 100.0,
+            "ib_polarity_pct": self.dac.ib_polarity * 100.0,
+            "window_start_ps": self.window.start * 1e12,
+            "window_width_ps": self.window.width * 1e12,
+            "offset_uv": self.trips.offset * 1e6,
+            "hysteresis_uv": self.trips.hysteresis * 1e6,
+            "noise_nv_rthz": self.noise.density * 1e9,
+            "noise_idle_nv_rthz": self.noise.idle * 1e9,
+            "noise_drive_nv_rthz": self.noise.drive * 1e9,
+            "jitter_ps": self.impairments.jitter * 1e12,
+            "v_fs_mv": self.full_scale * 1e3,
+        }
+
+
+# ------------------------------------------------------------------------------
+# Model from block figures
+# ------------------------------------------------------------------------------
+def build_loop(idle, drive, dac, window, ring=None, read="N2"):
+    """Loop whose node equations are the DAC-duty average of the idle and drive states.
+
+    The DAC loads the nodes only while it drives, for window.width of every
+    clock, so each state matrix term is averaged with that duty.  The DAC
+    currents act in the drive state alone and keep its capacitance.  With a
+    ring given, its f0 and Q replace the averaged ones and the N2 loss takes
+    up the difference, because switching effects that no operating point
+    holds show only in the ring.
+    """
+    duty = window.width / PERIOD
+    if not 0.0 < duty < 1.0:
+        raise ValueError(f"DAC window width {window.width:g} s is not inside one clock")
+    states = [state.node_terms() for state in (idle, drive)]
+    weights = (1.0 - duty, duty)
+
+    def averaged(values):
+        return sum(weight * value for weight, value in zip(weights, values))
+
+    capacitance = states[0][0]
+    loss1 = averaged([terms[2] / terms[0] for terms in states]) * capacitance
+    loss2 = averaged([terms[3] / terms[0] for terms in states]) * capacitance
+    omega = averaged([state.omega for state in (idle, drive)])
+    if ring is not None:
+        if not (ring.q > 0.5 and ring.f0_hz > 0.0):
+            raise ValueError(f"ring {ring} has no damped resonance")
+        omega = 2.0 * math.pi * ring.f0_hz
+        loss2 = omega * capacitance / ring.q - loss1
+    square = omega ** 2 * capacitance ** 2 - loss1 * loss2
+    if not square > 0.0:
+        raise ValueError("block figures give no resonance")
+    gm = math.sqrt(square)
+    resonator = loop.Resonator(gm, capacitance, loss1, loss2)
+    gm_in = averaged([state.gm_in * terms[4] / terms[0] for state, terms in zip((idle, drive), states)])
+    gm_in *= capacitance
+
+    drive_capacitance, _, _, _, drive_scale = states[1]
+    ia = dac.ia * drive_scale * capacitance / drive_capacitance
+    ib = dac.ib * capacitance / drive_capacitance
+
+    # quantiser unit as in loop.design, so loop_ntf compares with the target
+    a, _, _ = ntf.solve_coefficients(resonator.q, window, resonator.f0)
+    scale = abs(ib if read == "N2" else ia) / (abs(a) * 2.0 * math.pi * resonator.f0 * capacitance)
+    return loop.Loop(resonator, ia, ib, gm_in, window, read, scale)
+
+
+def build_impairments(dac, trips, noise, jitter=JITTER):
+    return loop.Impairments(offset=trips.offset, hysteresis=trips.hysteresis,
+                            ia_polarity=dac.ia_polarity, ib_polarity=dac.ib_polarity,
+                            jitter=jitter, input_noise=noise.density)
+
+
+# ------------------------------------------------------------------------------
+# Measurements from records
+# ------------------------------------------------------------------------------
+def _finite_records(*records):
+    arrays = [np.asarray(record) for record in records]
+    size = arrays[0].shape
+    if any(array.ndim != 1 or array.shape != size for array in arrays) or size[0] < 8:
+        raise ValueError("records must be one-dimensional, of equal length and of 8 points or more")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise ValueError("record holds a non-finite value")
+    return arrays
+
+
+def curvature(frequency, response):
+    """Leading coefficient c2 of 1/H = c0 + c1 s + c2 s^2 fitted over the record."""
+    frequency, response = _finite_records(frequency, np.asarray(response, dtype=complex))
+    if np.any(response == 0.0):
+        raise ValueError("response record holds a zero")
+
+    # s in units of the mid-record angular frequency keeps the fit well conditioned
+    unit = 2.0 * math.pi * np.median(frequency)
+    s = 2j * math.pi * frequency / unit
+    basis = np.column_stack([np.ones_like(s), s, s * s])
+    coefficients, *_ = np.linalg.lstsq(basis, 1.0 / response, rcond=None)
+    return coefficients[2] / unit ** 2
+
+
+def transfers_from_ac(frequency, input_response, n1_response, n2_response):
+    """Transfers of one DAC state from V2 for a unit input, unit I1 and unit I2."""
+    frequency, input_response, n1_response, n2_response = _finite_records(
+        frequency, np.asarray(input_response, dtype=complex), np.asarray(n1_response, dtype=complex),
+        np.asarray(n2_response, dtype=complex))
+    if np.any(np.diff(frequency) <= 0.0) or np.any(n1_response == 0.0):
+        raise ValueError("AC record is not increasing in frequency or has a zero response")
+    f0, q = trim.pole_fit(frequency, n1_response)
+    if not frequency[0] <= f0 <= frequency[-1]:
+        raise ValueError(f"resonance {f0:g} Hz lies outside the sweep")
+
+    def at_f0(ratio):
+        return complex(np.interp(f0, frequency, ratio.real), np.interp(f0, frequency, ratio.imag))
+
+    gm_over_c2 = 1.0 / abs(curvature(frequency, n1_response))
+    found = Transfers(float(f0), float(q), float(gm_over_c2), at_f0(n2_response / n1_response),
+                      abs(at_f0(input_response / n1_response)))
+
+    # the node equations against the records they came from
+    capacitance, gm, loss1, loss2, scale = found.node_terms()
+    s = 2j * math.pi * frequency
+    determinant = capacitance ** 2 * s * s + capacitance * (loss1 + loss2) * s + gm * gm + loss1 * loss2
+    n1_model = scale * gm / determinant
+    n2_model = (s * capacitance + loss1) / determinant
+    error = max(np.max(np.abs(n1_response / n1_model - 1.0)), np.max(np.abs(n2_response / n2_model - 1.0)),
+                np.max(np.abs(np.abs(input_response / (found.gm_in * n1_model)) - 1.0)))
+    return dataclasses.replace(found, fit_error=float(error))
+
+
+def crossings(time, signal, level, rising=True):
+    """Times at which the signal crosses the level, linearly interpolated."""
+    time, signal = _finite_records(time, signal)
+    above = signal >= level
+    index = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def window_from_current(time, current, edges, polarity_current, period=PERIOD):
+    """DAC window after each sampling edge, as a rectangle of equal charge and centroid.
+
+    current is one cell's drawn current, edges the sampling instants and
+    polarity_current(t) the op current of the polarity that the flop holds at t.
+    The charge of each clock is taken from a quarter period after its edge
+    to a quarter period after the next, which holds the whole window.
+    Returns (start, width) averaged over the windows.
+    """
+    time, current = _finite_records(time, current)
+    edges = np.asarray(edges, dtype=float)
+    starts, widths = [], []
+    for edge in edges:
+        low, high = edge + period / 4, edge + 5 * period / 4
+        if high > time[-1] or low < time[0]:
+            continue
+        inside = (time >= low) & (time <= high)
+        if np.count_nonzero(inside) < 16:
+            raise ValueError("current record is too coarse for the DAC window")
+        span = time[inside]
+        sample = current[inside]
+        on = polarity_current(edge + 3 * period / 4)
+        charge = np.trapezoid(sample, span)
+        moment = np.trapezoid(sample * span, span)
+        if not charge / on > 0.0:
+            raise ValueError(f"DAC charge after the edge at {edge:g} s has the wrong sign")
+        width = charge / on
+        starts.append(moment / charge - width / 2 - edge)
+        widths.append(width)
+    if not starts:
+        raise ValueError("no whole DAC window in the record")
+    return float(np.mean(starts)), float(np.mean(widths))
+
+
+def trip_points(levels, decisions, turn):
+    """Trip points from decisions on a rising then falling ramp.
+
+    levels are the comparator inputs at each sampling edge, decisions the
+    bits (0/1) taken there, and turn the index of the first falling sample.
+    Each trip point is the midpoint between the last sample before the first
+    change and the sample that changed.
+    """
+    levels, decisions = _finite_records(levels, np.asarray(decisions, dtype=float))
+    if not set(np.unique(decisions)) <= {0.0, 1.0}:
+        raise ValueError("comparator decisions are not bits")
+    if not 1 < turn < levels.size - 1:
+        raise ValueError("ramp turn leaves no rising or falling samples")
+
+    def first_change(segment, start_bit):
+        bits = decisions[segment]
+        values = levels[segment]
+        if bits[0] != start_bit:
+            raise ValueError(f"comparator already decides {int(bits[0])} at the ramp's start, "
+                             "its trip point lies outside the ramp")
+        changed = np.flatnonzero(bits != start_bit)
+        if changed.size == 0:
+            raise ValueError("comparator never changes its decision on the ramp")
+        k = changed[0]
+        return 0.5 * (values[k - 1] + values[k])
+
+    up = first_change(slice(0, turn), 0.0)
+    down = first_change(slice(turn, levels.size), 1.0)
+    return TripPoints(float(up), float(down))
+
+
+def damped_modes(samples, step, order=RING_ORDER):
+    """Poles (1/s) and amplitudes of a sum of damped complex exponentials, by matrix pencil."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 4 * order or not np.all(np.isfinite(samples)):
+        raise ValueError(f"ring record needs {4 * order} finite samples or more")
+    rows = samples.size // 2
+    hankel = np.lib.stride_tricks.sliding_window_view(samples, rows + 1)
+    _, _, right = np.linalg.svd(hankel, full_matrices=False)
+    basis = right[:order].conj().T
+    factors = np.linalg.eigvals(np.linalg.pinv(basis[:-1]) @ basis[1:])
+    factors = factors[np.abs(factors) > 0.0]
+    vandermonde = factors[np.newaxis, :] ** np.arange(samples.size)[:, np.newaxis]
+    amplitudes, *_ = np.linalg.lstsq(vandermonde, samples.astype(complex), rcond=None)
+    residual = np.linalg.norm(vandermonde @ amplitudes - samples) / np.linalg.norm(samples)
+    return np.log(factors) / step, amplitudes, float(residual)
+
+
+def ring_fit(time, signal, start, f0_guess, band=RING_BAND, step=RING_STEP):
+    """Ring from a uniformly sampled record, the strongest mode within band of f0_guess."""
+    time, signal = _finite_records(time, signal)
+    keep = time >= start
+    stride = max(int(round(step / (time[1] - time[0]))), 1)
+    samples = signal[keep][::stride]
+    poles, amplitudes, residual = damped_modes(samples - np.mean(samples), (time[1] - time[0]) * stride)
+    frequency = poles.imag / (2.0 * math.pi)
+    inside = np.flatnonzero(np.abs(frequency - f0_guess) <= band * f0_guess)
+    if inside.size == 0:
+        raise ValueError(f"no ring within {100 * band:.0f}% of {f0_guess:g} Hz")
+    strongest = inside[np.argmax(np.abs(amplitudes[inside]))]
+    pole = poles[strongest]
+    if not pole.real < 0.0:
+        raise ValueError(f"ring at {frequency[strongest]:g} Hz does not decay")
+    return Ring(float(frequency[strongest]), float(abs(pole) / (-2.0 * pole.real)), residual)
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+LOADED_HEAD = """* loaded resonator at the trimmed codes, DAC {state}
+{{header}}
+{{netlist}}
+.include {fixture}
+* KLU breaks .noise
+.option sparse
+VDD   vdd  0 {vdd}
+VPD   pd   0 0
+VCKC  ckc  0 0
+VCKD  ckd  0 {ckd}
+VV    v    0 {vdd}
+VSP   srcp 0 dc 0 ac 0.5
+VSN   srcn 0 dc 0 ac -0.5
+IN1   n1n  n1p dc {cancel1} ac 0
+IN2   n2n  n2p dc {cancel2} ac 0
+{codes}
+XDUT vdd 0 pd ckc ckd v srcp srcn n1p n1n n2p n2n f0 f1 f2 f3 f4 f5 f6 f7 q0 q1 q2 q3 q4 loaded_resonator
+.control
+set num_threads=1
+op
+let cm1 = (v(n1p) + v(n1n)) / 2
+let cm2 = (v(n2p) + v(n2n)) / 2
+let dm1 = v(n1p) - v(n1n)
+let dm2 = v(n2p) - v(n2n)
+print cm1 cm2 dm1 dm2
+ac lin 1 {noise_hz} {noise_hz}
+let gain_real = real(v(n2p,n2n))
+let gain_imag = imag(v(n2p,n2n))
+print gain_real gain_imag
+noise v(n2p,n2n) vsp lin 1 {noise_hz} {noise_hz}
+print onoise_spectrum
+ac lin {points} {low} {high}
+wrdata {name}_input.txt real(v(n2p,n2n)) imag(v(n2p,n2n))
+alter @vsp[acmag] = 0
+alter @vsn[acmag] = 0
+alter @in1[acmag] = 1
+ac lin {points} {low} {high}
+wrdata {name}_n1.txt real(v(n2p,n2n)) imag(v(n2p,n2n))
+alter @in1[acmag] = 0
+alter @in2[acmag] = 1
+ac lin {points} {low} {high}
+wrdata {name}_n2.txt real(v(n2p,n2n)) imag(v(n2p,n2n))
+quit
+.endc
+.end
+"""
+
+DAC_DECK = """* dac currents with the window open, outputs at the node common mode
+{{header}}
+{{netlist}}
+VDD   vdd  0 {vdd}
+VPD   pd   0 0
+VCK   ck   0 0
+VV    v    0 {vdd}
+XBIAS vdd 0 pd vbp vbn bias
+XDAC  vdd 0 pd vbp vbn v ck ckd n1p n1n n2p n2n dac
+VN1P  n1p  0 {cm1}
+VN1N  n1n  0 {cm1}
+VN2P  n2p  0 {cm2}
+VN2N  n2n  0 {cm2}
+.control
+set num_threads=1
+op
+let ia_pos = -(i(vn1p) - i(vn1n)) / 2
+let ib_pos = -(i(vn2p) - i(vn2n)) / 2
+print ia_pos ib_pos
+alter @vv[dc] = 0
+op
+let ia_neg = -(i(vn1p) - i(vn1n)) / 2
+let ib_neg = -(i(vn2p) - i(vn2n)) / 2
+print ia_neg ib_neg
+quit
+.endc
+.end
+"""
+
+# The flop holds V as in the top: D changes while GCLK is high and is taken on its fall.
+WINDOW_DECK = """* dac window against the comparator's sampling edge
+{{header}}
+{{netlist}}
+VDD   vdd  0 {vdd}
+VDL   vdl  0 {vddd}
+VPD   pd   0 0
+VCK   ckin 0 pulse(0 {vddd} 1n {edge} {edge} {high} {period})
+XCKB  gclk ckin vdl 0 sg13g2_buf_4
+XCKI  gclkb gclk vdl 0 sg13g2_inv_1
+VD    d    0 pulse(0 {vddd} {data_delay} {edge} {edge} {data_high} {data_period})
+XFLOP v vb gclkb d vdl vdl 0 sg13g2_dfrbp_1
+XBIAS vdd 0 pd vbp vbn bias
+XDAC  vdd 0 pd vbp vbn v gclk clkd n1p n1n n2p n2n dac
+XCMP  vdd 0 clkd cmp cmn q qb comparator
+VCMP  cmp  0 {cm2}
+VCMN  cmn  0 {cm2}
+VN1P  n1p  0 {cm1}
+VN1N  n1n  0 {cm1}
+VN2P  n2p  0 {cm2}
+VN2N  n2n  0 {cm2}
+.control
+set num_threads=1
+save v(xcmp.clkb) v(v) i(vn1p) i(vn1n) i(vn2p) i(vn2n) v(gclk) v(clkd)
+tran 10p {stop}
+wrdata {name}.txt v(xcmp.clkb) v(v) i(vn1p) i(vn1n) i(vn2p) i(vn2n) v(gclk) v(clkd)
+quit
+.endc
+.end
+"""
+
+COMPARATOR_DECK = """* comparator trip points on a slow ramp
+{{header}}
+{{netlist}}
+VDD   vdd  0 {vdd}
+VDL   vdl  0 {vddd}
+VCK   ckin 0 pulse(0 {vddd} 1n {edge} {edge} {high} {period})
+XCKB  clk  ckin vdl 0 sg13g2_buf_4
+VR    ramp 0 pwl(0 {low} {rise_start} {low} {rise_end} {top} {fall_start} {top} {fall_end} {low})
+BSP   srcp 0 v = {cm2} + 0.5 * v(ramp)
+BSN   srcn 0 v = {cm2} - 0.5 * v(ramp)
+RSP   srcp inp {ohms}
+RSN   srcn inn {ohms}
+XCMP  vdd 0 clk inp inn q qb comparator
+XMUX  muxo 0 vdl q vdl 0 sg13g2_mux2_1
+CQ    q    0 5f
+CQB   qb   0 5f
+CMX   muxo 0 5f
+.control
+set num_threads=1
+save v(xcmp.clkb) v(q) v(ramp)
+tran 20p {stop}
+wrdata {name}.txt v(xcmp.clkb) v(q) v(ramp)
+quit
+.endc
+.end
+"""
+
+
+# V is held at 1 and bench sources take out its mean current, so the DAC switches
+# every clock without driving the ring.
+RING_DECK = """* loaded resonator ring-down, DAC and comparator clocked
+{{header}}
+{{netlist}}
+.include {fixture}
+VDD   vdd  0 {vdd}
+VDL   vdl  0 {vddd}
+VPD   pd   0 0
+VCKD  ckdr 0 pulse(0 {vddd} 0 {edge} {edge} {high} {period})
+XCKD  ckd  ckdr vdl 0 sg13g2_buf_4
+VCKC  ckcr 0 pulse(0 {vddd} {sample_delay} {edge} {edge} {high} {period})
+XCKC  ckc  ckcr vdl 0 sg13g2_buf_4
+VV    v    0 {vdd}
+VSP   srcp 0 0
+VSN   srcn 0 0
+IN1   n1n  n1p dc {cancel1}
+IN2   n2n  n2p dc {cancel2}
+IK    n2n  n2p pulse(0 {kick} {kick_time} 20p 20p 1n 1)
+{codes}
+XDUT vdd 0 pd ckc ckd v srcp srcn n1p n1n n2p n2n f0 f1 f2 f3 f4 f5 f6 f7 q0 q1 q2 q3 q4 loaded_resonator
+.control
+set num_threads=1
+save v(n2p) v(n2n)
+tran 20p {stop} 0 20p
+linearize v(n2p) v(n2n)
+wrdata {name}.txt v(n2p,n2n)
+quit
+.endc
+.end
+"""
+
+
+def _codes(codes, level):
+    return (spice.code_sources("f", codes.f_code, trim.F_BITS, level) + "\n"
+            + spice.code_sources("q", codes.q_code, trim.Q_BITS, level))
+
+
+def _need(values, *names, run=""):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise spice.SimulationError(f"{run} printed no {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+def run_loaded(corner, directory, header, codes, dac=None):
+    """Transfers, node common modes and input-referred noise of one DAC state.
+
+    With dac given the DAC drives v = +1 and bench sources cancel its DC
+    current, so the nodes sit balanced as they do on average in the loop.
+    The comparator stays in reset in both states.
+    """
+    state = "idle" if dac is None else "drive"
+    name = f"loaded_{state}"
+    sweep_low = codes.f0_hz * (1.0 - SWEEP_SPAN)
+    sweep_high = codes.f0_hz * (1.0 + SWEEP_SPAN)
+    deck = LOADED_HEAD.format(
+        state=state, fixture=trim.FIXTURE, vdd=corner.vdd, ckd=corner.vdd if dac is None else 0,
+        cancel1=0 if dac is None else dac.ia_pos, cancel2=0 if dac is None else dac.ib_pos,
+        codes=_codes(codes, corner.vdd), noise_hz=NOISE_HZ, points=SWEEP_POINTS,
+        low=sweep_low, high=sweep_high, name=name)
+    log = spice.run(deck, directory, name, header=header, netlist=corner.netlist)
+    cm1, cm2, dm1, dm2, gain_real, gain_imag, onoise = _need(
+        spice.figures(log), "cm1", "cm2", "dm1", "dm2", "gain_real", "gain_imag", "onoise_spectrum",
+        run=name)
+    if dac is not None and max(abs(dm1), abs(dm2)) > RESIDUAL_LIMIT:
+        raise spice.SimulationError(f"{name}: nodes left {dm1:.4f} V and {dm2:.4f} V apart by the DC cancel")
+
+    tables = [spice.read_table(Path(directory) / f"{name}_{part}.txt", 2) for part in ("input", "n1", "n2")]
+    frequency = tables[0][:, 0]
+    responses = [table[:, 1] + 1j * table[:, 2] for table in tables]
+    transfers = transfers_from_ac(frequency, *responses)
+    if transfers.fit_error > FIT_LIMIT:
+        raise spice.SimulationError(f"{name}: node equations miss the AC records by "
+                                    f"{100 * transfers.fit_error:.1f}%")
+    gain = abs(complex(gain_real, gain_imag))
+    if not gain > 0.0:
+        raise spice.SimulationError(f"{name}: no gain from the input at {NOISE_HZ:g} Hz")
+    return transfers, (cm1, cm2), onoise / gain
+
+
+def run_dac(corner, directory, header, common_modes):
+    cm1, cm2 = common_modes
+    log = spice.run(DAC_DECK.format(vdd=corner.vdd, cm1=cm1, cm2=cm2),
+                    directory, "dac_op", header=header, netlist=corner.netlist)
+    values = spice.figures(log)
+    return DacCurrents(*_need(values, "ia_pos", "ia_neg", "ib_pos", "ib_neg", run="dac_op"))
+
+
+def run_window(corner, directory, header, common_modes, dac):
+    cm1, cm2 = common_modes
+    name = "dac_window"
+    stop = 1e-9 + WINDOW_CLOCKS * PERIOD
+    deck = WINDOW_DECK.format(
+        vdd=corner.vdd, vddd=corner.vddd, edge=EDGE,
+        high=PERIOD / 2 - EDGE, period=PERIOD, data_delay=1e-9 + PERIOD / 4,
+        data_high=2 * PERIOD - EDGE, data_period=4 * PERIOD, cm1=cm1, cm2=cm2, stop=stop, name=name)
+    spice.run(deck, directory, name, header=header, netlist=corner.netlist)
+    table = spice.read_table(Path(directory) / f"{name}.txt", 8)
+    time, clock_bar, held = table[:, 0], table[:, 1], table[:, 2]
+    drawn1 = -(table[:, 3] - table[:, 4]) / 2
+    drawn2 = -(table[:, 5] - table[:, 6]) / 2
+
+    # the tail switch turns on as CLKB falls, which is the sampling edge
+    edges = crossings(time, clock_bar, corner.vdd / 2, rising=False)[WINDOW_SKIP:]
+    if edges.size < 3:
+        raise spice.SimulationError(f"{name}: only {edges.size} comparator edges")
+
+    def polarity(current_pos, current_neg):
+        return lambda moment: current_pos if np.interp(moment, time, held) > corner.vddd / 2 else current_neg
+
+    start1, width1 = window_from_current(time, drawn1, edges, polarity(dac.ia_pos, dac.ia_neg))
+    start2, width2 = window_from_current(time, drawn2, edges, polarity(dac.ib_pos, dac.ib_neg))
+    weight1, weight2 = abs(dac.ia), abs(dac.ib)
+    start = (weight1 * start1 + weight2 * start2) / (weight1 + weight2)
+    width = (weight1 * width1 + weight2 * width2) / (weight1 + weight2)
+
+    # CLKD behind the DAC's clock input, for the comparator clock of the ring-down
+    launch = crossings(time, table[:, 7], corner.vddd / 2)
+    delayed = crossings(time, table[:, 8], corner.vdd / 2)
+    delays = [later - launch[np.searchsorted(launch, later) - 1] for later in delayed if later > launch[0]]
+    if not delays:
+        raise spice.SimulationError(f"{name}: no CLKD edge after a clock edge")
+    return ntf.Pulse(start, width).check(), float(np.median(delays))
+
+
+def run_comparator(corner, directory, header, common_modes):
+    name = "comparator_trip"
+    hold = 1e-9 + RAMP_HOLD * PERIOD
+    rise_end = hold + RAMP_CLOCKS * PERIOD
+    fall_start = rise_end + RAMP_HOLD * PERIOD
+    fall_end = fall_start + RAMP_CLOCKS * PERIOD
+    stop = fall_end + PERIOD
+    deck = COMPARATOR_DECK.format(
+        vdd=corner.vdd, vddd=corner.vddd, edge=EDGE,
+        high=PERIOD / 2 - EDGE, period=PERIOD, low=-RAMP, top=RAMP, rise_start=hold, rise_end=rise_end,
+        fall_start=fall_start, fall_end=fall_end, cm2=common_modes[1], ohms=SOURCE_OHMS, stop=stop,
+        name=name)
+    spice.run(deck, directory, name, header=header, netlist=corner.netlist)
+    table = spice.read_table(Path(directory) / f"{name}.txt", 3)
+    time, clock_bar, output, ramp = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
+
+    # each decision is read from the SR latch just before the next edge
+    edges = crossings(time, clock_bar, corner.vdd / 2, rising=False)
+    edges = edges[(edges > hold - PERIOD) & (edges < fall_end)]
+    if edges.size < 2 * RAMP_CLOCKS:
+        raise spice.SimulationError(f"{name}: only {edges.size} comparator edges")
+    levels = np.interp(edges[:-1], time, ramp)
+    decisions = (np.interp(edges[1:] - PERIOD / 8, time, output) > corner.vdd / 2).astype(int)
+    turn = int(np.searchsorted(edges[:-1], fall_start))
+    return trip_points(levels, decisions, turn)
+
+
+def run_ring(corner, directory, header, codes, dac, window, sample_delay):
+    """f0 and Q of the loaded resonator as it runs: DAC switching, comparator clocked, kicked."""
+    name = "ring"
+    duty = window.width / PERIOD
+    stop = KICK_TIME + RING_SPAN
+    deck = RING_DECK.format(
+        fixture=trim.FIXTURE, vdd=corner.vdd, vddd=corner.vddd, edge=EDGE, high=PERIOD / 2 - EDGE,
+        period=PERIOD, sample_delay=sample_delay, cancel1=dac.ia_pos * duty, cancel2=dac.ib_pos * duty,
+        kick=KICK, kick_time=KICK_TIME, codes=_codes(codes, corner.vdd), stop=stop, name=name)
+    spice.run(deck, directory, name, header=header, netlist=corner.netlist)
+    table = spice.read_table(Path(directory) / f"{name}.txt", 1)
+    return ring_fit(table[:, 0], table[:, 1], KICK_TIME + RING_SETTLE, codes.f0_hz)
+
+
+def measure(corner, directory=None, header=None):
+    """Every block term of the loop model at this corner; see Terms."""
+    directory = Path(directory or corner.directory)
+    header = header or corner.header
+
+    codes = trim.trim(corner, directory, header)
+    idle, common_modes, idle_noise = run_loaded(corner, directory, header, codes)
+    dac = run_dac(corner, directory, header, common_modes)
+    drive, _, drive_noise = run_loaded(corner, directory, header, codes, dac)
+    window, sample_delay = run_window(corner, directory, header, common_modes, dac)
+    ring = run_ring(corner, directory, header, codes, dac, window, sample_delay)
+    trips = run_comparator(corner, directory, header, common_modes)
+
+    noise = NoiseEstimate(idle_noise, drive_noise, window.width / PERIOD)
+    model = build_loop(idle, drive, dac, window, ring)
+    impairments = build_impairments(dac, trips, noise)
+    return Terms(codes, idle, drive, ring, dac, window, trips, noise, model, impairments,
+                 loop.full_scale_volts(model, CENTRE_HZ))
