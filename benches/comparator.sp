@@ -4,7 +4,7 @@ comparator: StrongARM decision time, hysteresis, kickback and power at 320 MHz
 * ==============================================================================
 
 .param period = 3.125n
-.param vcm    = {0.42*vdd}
+.param vcm    = {0.42*vdd}             ; about half of the Nauta cells' local rail
 .param rsrc   = 20k
 .param cnode  = 0.5p
 

@@ -1,7 +1,6 @@
 # ==============================================================================
 # model.py : block runs at the corner, then the loop model's SNDR
 # ==============================================================================
-import math
 import sys
 
 import numpy as np

@@ -154,8 +154,8 @@ prints no figure. Each column was made by
 =========================  =========  =========  =========
 figure                     tt         slow       fast
 =========================  =========  =========  =========
-start-up, t_ns             107        129        101
-from PD release (ns)       107        129        101
+start-up, t_ns             105        127        98
+from PD release (ns)       105        127        98
 from supply ramp (ns)      0          0          0
 current overshoot (%)      0          0          0
 bias power (uW)            49.5       27.5       84.3
@@ -232,10 +232,11 @@ NAND latch    1u/0.13u                 drives one mux select, the filter bridge 
 ``benches/comparator.sp`` clocks the comparator at 320 MHz through a kit
 inverter (sg13g2_inv_2) and 10 fF. Each input is fed through 20 kohm into a
 0.5 pF node, and the common mode is 0.42 VDD (0.50, 0.45 and 0.55 V at tt,
-slow and fast). Q drives one sg13g2_mux2_1 select pin and 5 fF, and QB drives
-5 fF. The differential input first ramps through zero and back, then
-alternates its sign every clock at seven amplitudes. ``benches/comparator_post.py``
-reads the pins, not the sources. It takes the decision time from CLK at 50%
+slow and fast). Q drives one sg13g2_mux2_1 select pin and 5 fF, QB drives
+5 fF, and the comparator's own nets carry 1 to 2 fF of estimated wire each.
+The differential input first ramps through zero and back, then alternates its
+sign every clock at seven amplitudes. ``benches/comparator_post.py`` reads the
+pins, not the sources. It takes the decision time from CLK at 50%
 to Q at 50% against the input at the clock edge, and interpolates it in
 ln\|vin\|. Hysteresis is the threshold on the rising ramp minus the threshold
 on the falling ramp. The kickback is the largest excursion of an input pin
@@ -246,20 +247,20 @@ within a clock near zero input. Each column was made by
 figure                                 tt       slow     fast
 =====================================  =======  =======  =======
 input common mode (V)                  0.50     0.45     0.55
-decision time at 1 mV (ps)             491      904      341
-decision time at 10 mV (ps)            414      725      289
-decision time at 100 mV (ps)           343      566      242
-regeneration time constant (ps)        33       79       22
-hysteresis (mV)                        0.07     -0.02    0.03
-kickback, single-ended peak (mV)       27.0     17.7     37.2
-kickback charge on 0.5 pF (fC)         13.5     8.9      18.6
+decision time at 1 mV (ps)             528      980      366
+decision time at 10 mV (ps)            444      781      309
+decision time at 100 mV (ps)           365      602      258
+regeneration time constant (ps)        37       89       24
+hysteresis (mV)                        -0.01    0.10     -0.07
+kickback, single-ended peak (mV)       26.8     17.6     36.9
+kickback charge on 0.5 pF (fC)         13.4     8.8      18.5
 kickback, differential peak (mV)       5.1      4.3      5.6
-supply power at 320 MHz (uW)           49.5     33.7     70.8
+supply power at 320 MHz (uW)           52.7     36.0     75.0
 decisions of the wrong sign            0        0        0
 =====================================  =======  =======  =======
 
 The ramp steps 0.04 mV per clock near zero, which is the resolution of the
-hysteresis figure. The nominal offset is below 0.01 mV at every corner.
+hysteresis figure. The nominal offset is below 0.1 mV at every corner.
 
 The kickback is mostly common mode. Near the end of evaluation the input pair
 is in triode with its full channel, and that channel charge is drawn from the
@@ -270,26 +271,28 @@ extra feedback charge of 2 to 3 fC rather than as noise.
 
 The decision time depends strongly on the input common mode at the slow
 corner, because the input pair then runs near threshold. The figures below are
-for a 1 mV input with the bench's inputs replaced by 1 kohm sources, a faster
-run used while sizing.
+for a 1 mV input, with the bench's wire loads and its inputs replaced by 1 kohm
+sources, a shorter run used while sizing.
 
 ===========  ============  ================
 corner       common mode   t_dec at 1 mV
 ===========  ============  ================
-slow         0.35 V        805 ps
-slow         0.45 V        882 ps
-slow         0.50 V        1001 ps
-slow         0.55 V        1309 ps
-fast         0.60 V        344 ps
+slow         0.35 V        865 ps
+slow         0.45 V        953 ps
+slow         0.50 V        1091 ps
+slow         0.55 V        1449 ps
+fast         0.60 V        369 ps
 ===========  ============  ================
 
 The path from the comparator through the multiplexer to the flop must settle
-within half a period less the flop's setup, 1.37 ns at slow. With the
-multiplexer's 256 ps, a 1 mV decision at the bench's common mode takes 1.16 ns,
-inside the planned 1.2 ns. The planned figure holds up to a common mode of
-about 0.46 V at slow, and the half-period limit up to about 0.52 V. At tt the
-same path takes 0.65 ns, above the 0.35 ns first planned, because an FO4 delay
-in this process is about 100 ps.
+within half a period less the flop's setup, 1.36 ns at slow. With the
+multiplexer's 256 ps, a 1 mV decision at the bench's common mode takes 1.24 ns.
+This is 40 ps over the 1.2 ns first planned and 0.13 ns inside the half-period
+limit. The planned figure holds up to a common mode of about 0.44 V at slow,
+and the half-period limit up to about 0.50 V. Inputs below about 0.2 mV at
+slow decide too late for the flop. At tt the same path takes 0.68 ns, above
+the 0.35 ns first planned, because an FO4 delay in this process is about
+100 ps.
 
 The offset was taken from 30 mismatch samples at tt (the kit's mismatch
 sections, seeds 101 to 130) with a ramp of 0.75 mV per clock through 1 kohm

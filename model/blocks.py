@@ -31,6 +31,7 @@ RING_SETTLE = 5e-9         # left out after the kick
 RING_STEP = 100e-12
 RING_ORDER = 12
 RING_BAND = 0.2            # fraction of the trimmed f0 searched for the ring
+RING_FLOOR = 0.1
 
 
 # ------------------------------------------------------------------------------
@@ -188,12 +189,13 @@ class Terms:
             "ia_ua": self.dac.ia * 1e6,
             "ib_ua": self.dac.ib * 1e6,
             "ib_over_ia": self.dac.ib / self.dac.ia,
-            "ia_polarity_pct": self.dac.ia_polarity * 100.0,
-            "ib_polarity_pct": self.dac.ib_polarity * 100.0,
+            "ia_polarity_pct": round(self.dac.ia_polarity * 100.0, 4),
+            "ib_polarity_pct": round(self.dac.ib_polarity * 100.0, 4),
             "window_start_ps": self.window.start * 1e12,
             "window_width_ps": self.window.width * 1e12,
-            "offset_uv": self.trips.offset * 1e6,
-            "hysteresis_uv": self.trips.hysteresis * 1e6,
+            "offset_uv": round(self.trips.offset * 1e6, 3),
+            "hysteresis_uv": round(self.trips.hysteresis * 1e6, 3),
+            "trip_step_uv": 2e6 * RAMP / RAMP_CLOCKS,
             "noise_nv_rthz": self.noise.density * 1e9,
             "noise_idle_nv_rthz": self.noise.idle * 1e9,
             "noise_drive_nv_rthz": self.noise.drive * 1e9,
@@ -412,7 +414,10 @@ def ring_fit(time, signal, start, f0_guess, band=RING_BAND, step=RING_STEP):
     samples = signal[keep][::stride]
     poles, amplitudes, residual = damped_modes(samples - np.mean(samples), (time[1] - time[0]) * stride)
     frequency = poles.imag / (2.0 * math.pi)
-    inside = np.flatnonzero(np.abs(frequency - f0_guess) <= band * f0_guess)
+
+    # modes far weaker than the strongest only fit what is left over
+    strong = np.abs(amplitudes) >= RING_FLOOR * np.max(np.abs(amplitudes))
+    inside = np.flatnonzero((np.abs(frequency - f0_guess) <= band * f0_guess) & strong)
     if inside.size == 0:
         raise ValueError(f"no ring within {100 * band:.0f}% of {f0_guess:g} Hz")
     strongest = inside[np.argmax(np.abs(amplitudes[inside]))]
@@ -560,8 +565,8 @@ quit
 """
 
 
-# V is held at 1 and bench sources take out its mean current, so the DAC switches
-# every clock without driving the ring.
+# V toggles every clock while the DAC dumps, so both node pairs see both cells and the
+# DAC drives 160 MHz and its odd harmonics, away from the ring.
 RING_DECK = """* loaded resonator ring-down, DAC and comparator clocked
 {{header}}
 {{netlist}}
@@ -573,11 +578,10 @@ VCKD  ckdr 0 pulse(0 {vddd} 0 {edge} {edge} {high} {period})
 XCKD  ckd  ckdr vdl 0 sg13g2_buf_4
 VCKC  ckcr 0 pulse(0 {vddd} {sample_delay} {edge} {edge} {high} {period})
 XCKC  ckc  ckcr vdl 0 sg13g2_buf_4
-VV    v    0 {vdd}
+VVR   vr   0 pulse(0 {vddd} {toggle} {edge} {edge} {toggle_high} {toggle_period})
+XVB   v    vr   vdl 0 sg13g2_buf_4
 VSP   srcp 0 0
 VSN   srcn 0 0
-IN1   n1n  n1p dc {cancel1}
-IN2   n2n  n2p dc {cancel2}
 IK    n2n  n2p pulse(0 {kick} {kick_time} 20p 20p 1n 1)
 {codes}
 XDUT vdd 0 pd ckc ckd v srcp srcn n1p n1n n2p n2n f0 f1 f2 f3 f4 f5 f6 f7 q0 q1 q2 q3 q4 loaded_resonator
@@ -716,15 +720,20 @@ def run_comparator(corner, directory, header, common_modes):
     return trip_points(levels, decisions, turn)
 
 
-def run_ring(corner, directory, header, codes, dac, window, sample_delay):
-    """f0 and Q of the loaded resonator as it runs: DAC switching, comparator clocked, kicked."""
+def run_ring(corner, directory, header, codes, sample_delay):
+    """f0 and Q of the loaded resonator as it runs: DAC switching, comparator clocked, kicked.
+
+    The comparator clock lags the DAC clock by sample_delay, as CLKD does in
+    the top.  V changes halfway between the clock's fall and CLKD's, which is
+    inside the dump phase at every corner.
+    """
     name = "ring"
-    duty = window.width / PERIOD
     stop = KICK_TIME + RING_SPAN
     deck = RING_DECK.format(
         fixture=trim.FIXTURE, vdd=corner.vdd, vddd=corner.vddd, edge=EDGE, high=PERIOD / 2 - EDGE,
-        period=PERIOD, sample_delay=sample_delay, cancel1=dac.ia_pos * duty, cancel2=dac.ib_pos * duty,
-        kick=KICK, kick_time=KICK_TIME, codes=_codes(codes, corner.vdd), stop=stop, name=name)
+        period=PERIOD, sample_delay=sample_delay, toggle=PERIOD / 2 + sample_delay / 2,
+        toggle_high=PERIOD - EDGE, toggle_period=2 * PERIOD, kick=KICK, kick_time=KICK_TIME,
+        codes=_codes(codes, corner.vdd), stop=stop, name=name)
     spice.run(deck, directory, name, header=header, netlist=corner.netlist)
     table = spice.read_table(Path(directory) / f"{name}.txt", 1)
     return ring_fit(table[:, 0], table[:, 1], KICK_TIME + RING_SETTLE, codes.f0_hz)
@@ -740,7 +749,7 @@ def measure(corner, directory=None, header=None):
     dac = run_dac(corner, directory, header, common_modes)
     drive, _, drive_noise = run_loaded(corner, directory, header, codes, dac)
     window, sample_delay = run_window(corner, directory, header, common_modes, dac)
-    ring = run_ring(corner, directory, header, codes, dac, window, sample_delay)
+    ring = run_ring(corner, directory, header, codes, sample_delay)
     trips = run_comparator(corner, directory, header, common_modes)
 
     noise = NoiseEstimate(idle_noise, drive_noise, window.width / PERIOD)

@@ -22,7 +22,7 @@ XM6   ON    OP    VSS   VSS  sg13_lv_nmos w=1.5u l=0.25u
 * ---- Reset -----------------------------------------------------------------------
 * Only the outputs are cleared. XP and XN then fall through the latch PMOS to about
 * one PMOS threshold, so the next evaluation starts with less swing on the input
-* pair drains, which is faster and kicks less.
+* pair drains and decides sooner.
 XMR1  OP    CLKB  VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u
 XMR2  ON    CLKB  VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u
 

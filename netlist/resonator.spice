@@ -10,36 +10,36 @@
 .subckt resonator_integrator VDD VSS VBP INA INB OUTA OUTB RAIL
 
 * rail source, also the power-down switch
-XMS    RAIL VBP  VDD  VDD  sg13_lv_pmos w=8u    l=0.5u  m=50   ; 50 bias units, 500 uA for six inverters
+XMS    RAIL VBP  VDD  VDD  sg13_lv_pmos w=8u    l=0.5u  m=100  ; 100 bias units, 1 mA for six inverters
 
 * main inverters
-XMN1   OUTA INA  VSS  VSS  sg13_lv_nmos w=12u   l=0.25u ng=4   ; 80 uA at gm/ID 14, L for gm/gds near 15
-XMP1   OUTA INA  RAIL RAIL sg13_lv_pmos w=40u   l=0.25u ng=8   ; 3.3 times the NMOS for a mid-rail trip point
-XMN2   OUTB INB  VSS  VSS  sg13_lv_nmos w=12u   l=0.25u ng=4
-XMP2   OUTB INB  RAIL RAIL sg13_lv_pmos w=40u   l=0.25u ng=8
+XMN1   OUTA INA  VSS  VSS  sg13_lv_nmos w=24u   l=0.25u ng=8   ; 160 uA at gm/ID 14, L for gm/gds near 15
+XMP1   OUTA INA  RAIL RAIL sg13_lv_pmos w=80u   l=0.25u ng=16   ; 3.3 times the NMOS for a mid-rail trip point
+XMN2   OUTB INB  VSS  VSS  sg13_lv_nmos w=24u   l=0.25u ng=8
+XMP2   OUTB INB  RAIL RAIL sg13_lv_pmos w=80u   l=0.25u ng=16
 
 * diode inverters, equal to the main ones so the common-mode loop gain stays
 * below one half around the two cells
-XMN3   OUTA OUTA VSS  VSS  sg13_lv_nmos w=12u   l=0.25u ng=4
-XMP3   OUTA OUTA RAIL RAIL sg13_lv_pmos w=40u   l=0.25u ng=8
-XMN6   OUTB OUTB VSS  VSS  sg13_lv_nmos w=12u   l=0.25u ng=4
-XMP6   OUTB OUTB RAIL RAIL sg13_lv_pmos w=40u   l=0.25u ng=8
+XMN3   OUTA OUTA VSS  VSS  sg13_lv_nmos w=24u   l=0.25u ng=8
+XMP3   OUTA OUTA RAIL RAIL sg13_lv_pmos w=80u   l=0.25u ng=16
+XMN6   OUTB OUTB VSS  VSS  sg13_lv_nmos w=24u   l=0.25u ng=8
+XMP6   OUTB OUTB RAIL RAIL sg13_lv_pmos w=80u   l=0.25u ng=16
 
 * cross inverters, cancelling a fixed share of the node loss
-XMN4   OUTB OUTA VSS  VSS  sg13_lv_nmos w=12.84u l=0.25u ng=4   ; 7% over the diode pair
-XMP4   OUTB OUTA RAIL RAIL sg13_lv_pmos w=42.8u l=0.25u ng=8
-XMN5   OUTA OUTB VSS  VSS  sg13_lv_nmos w=12.84u l=0.25u ng=4
-XMP5   OUTA OUTB RAIL RAIL sg13_lv_pmos w=42.8u l=0.25u ng=8
+XMN4   OUTB OUTA VSS  VSS  sg13_lv_nmos w=25.68u l=0.25u ng=8   ; 7% over the diode pair
+XMP4   OUTB OUTA RAIL RAIL sg13_lv_pmos w=85.6u l=0.25u ng=16
+XMN5   OUTA OUTB VSS  VSS  sg13_lv_nmos w=25.68u l=0.25u ng=8
+XMP5   OUTA OUTB RAIL RAIL sg13_lv_pmos w=85.6u l=0.25u ng=16
 
 * rail decoupling
-XCR    RAIL VSS  cap_cmim w=14u l=14u                       ; 300 fF, holds the rail against code switching
+XCR    RAIL VSS  cap_cmim w=20u l=20u                       ; 600 fF, holds the rail against code switching
 .ends resonator_integrator
 
 * ------------------------------------------------------------------------------
 * Q code bit: current-starved cross-coupled inverter pair
 * ------------------------------------------------------------------------------
 * Head and foot are fed by matched long-channel copies of the bias units (about
-* 0.4 uA for weight 1), so gm follows the bias and not the node common mode.
+* 0.8 uA for weight 1), so gm follows the bias and not the node common mode.
 * Head and foot are differential virtual grounds and the pair is small,
 * so the code moves the node capacitance very little.
 .subckt resonator_qbit VDD VSS VBP VBN Q NP NN weight=1
@@ -47,27 +47,27 @@ XMI1   QB   Q    VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u         ; static code, m
 XMI2   QB   Q    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
 
 * head source and switch
-XMHS   HS   VBP  VDD  VDD  sg13_lv_pmos w=3.2u  l=5.3u  m={weight} ; unit W/L over 26, 0.4 uA a weight
-XMH    HEAD QB   HS   VDD  sg13_lv_pmos w=0.6u  l=0.13u         ; switch, at most 7 uA through it
+XMHS   HS   VBP  VDD  VDD  sg13_lv_pmos w=6.4u  l=5.3u  m={weight} ; unit W/L over 13, 0.8 uA a weight
+XMH    HEAD QB   HS   VDD  sg13_lv_pmos w=1.2u  l=0.13u         ; switch, at most 13 uA through it
 * foot sink and switch
-XMFS   FS   VBN  VSS  VSS  sg13_lv_nmos w=0.8u  l=5.3u  m={weight} ; same ratio to the NMOS unit as the head
-XMF    FOOT Q    FS   VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XMFS   FS   VBN  VSS  VSS  sg13_lv_nmos w=1.6u  l=5.3u  m={weight} ; same ratio to the NMOS unit as the head
+XMF    FOOT Q    FS   VSS  sg13_lv_nmos w=0.6u  l=0.13u
 
 * neg-R pair
-XMN1   NP   NN   FOOT VSS  sg13_lv_nmos w=0.3u  l=0.13u m={weight} ; small, so the code adds little node capacitance
-XMP1   NP   NN   HEAD HEAD sg13_lv_pmos w=0.6u  l=0.13u m={weight}
-XMN2   NN   NP   FOOT VSS  sg13_lv_nmos w=0.3u  l=0.13u m={weight}
-XMP2   NN   NP   HEAD HEAD sg13_lv_pmos w=0.6u  l=0.13u m={weight}
+XMN1   NP   NN   FOOT VSS  sg13_lv_nmos w=0.6u  l=0.13u m={weight} ; small, so the code adds little node capacitance
+XMP1   NP   NN   HEAD HEAD sg13_lv_pmos w=1.2u  l=0.13u m={weight}
+XMN2   NN   NP   FOOT VSS  sg13_lv_nmos w=0.6u  l=0.13u m={weight}
+XMP2   NN   NP   HEAD HEAD sg13_lv_pmos w=1.2u  l=0.13u m={weight}
 .ends resonator_qbit
 
 * ------------------------------------------------------------------------------
 * F code bit: switched capacitor on each side
 * ------------------------------------------------------------------------------
 .subckt resonator_fbit VSS F NP NN weight=1
-XCP    NP   SP   cap_cmim w=1.75u l=1.75u m={weight}          ; 4.8 fF LSB, 0.4% of f0
-XCN    NN   SN   cap_cmim w=1.75u l=1.75u m={weight}
-XMSP   SP   F    VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u m={weight} ; 0.7 kohm, 4 ps with the unit
-XMSN   SN   F    VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u m={weight}
+XCP    NP   SP   cap_cmim w=2.47u l=2.47u m={weight}          ; 9.6 fF LSB, 0.4% of f0
+XCN    NN   SN   cap_cmim w=2.47u l=2.47u m={weight}
+XMSP   SP   F    VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u m={weight} ; 0.35 kohm, 4 ps with the unit
+XMSN   SN   F    VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u m={weight}
 .ends resonator_fbit
 
 * ------------------------------------------------------------------------------
@@ -86,10 +86,10 @@ XMPDN  PDB  PD   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 XMPDP  PDB  PD   VDD  VDD  sg13_lv_pmos w=0.6u l=0.13u
 
 * fixed node capacitance
-XC1P   N1P  VSS  cap_cmim w=11.3u l=11.3u                    ; 190 fF, sets the code range over corners
-XC1N   N1N  VSS  cap_cmim w=11.3u l=11.3u
-XC2P   N2P  VSS  cap_cmim w=11.3u l=11.3u
-XC2N   N2N  VSS  cap_cmim w=11.3u l=11.3u
+XC1P   N1P  VSS  cap_cmim w=16u l=16u                        ; 380 fF, sets the code range over corners
+XC1N   N1N  VSS  cap_cmim w=16u l=16u
+XC2P   N2P  VSS  cap_cmim w=16u l=16u
+XC2N   N2N  VSS  cap_cmim w=16u l=16u
 
 * frequency code, both node pairs
 XF10   VSS F0 N1P N1N resonator_fbit weight=1

@@ -23,8 +23,10 @@ module lookahead_filter #(
 
     localparam logic signed [WIDTH-1:0] WORD_MAX  = {1'b0, {(WIDTH - 1){1'b1}}};
     localparam logic signed [WIDTH-1:0] WORD_MIN  = {1'b1, {(WIDTH - 1){1'b0}}};
-    localparam logic signed [ACC-1:0]   ROUND_UP  = ACC'((1 << FRAC) - 1);
-    localparam logic signed [ACC-1:0]   INVERSION = ACC'((1 << 8) + (1 << 4) + 1);
+    // 255 for the floor plus 256 + 16 + 1 for the inverted nibble products
+    localparam int                      ADDEND_LOW = (1 << FRAC) - 1 + (1 << 8) + (1 << 4) + 1;
+    localparam logic [FRAC-1:0]         LOW_BYTE   = FRAC'(ADDEND_LOW);
+    localparam logic [1:0]              LOW_CARRY  = 2'(ADDEND_LOW >> FRAC);
     localparam logic        [WIDTH-1:0] SIGN_BIT  = {1'b1, {(WIDTH - 1){1'b0}}};
 
     // c + 256 saturates for a top nibble of 0111, c - 256 for 1000, which
@@ -80,43 +82,71 @@ module lookahead_filter #(
     // is summed from multiples of fd2 picked by the nibbles of c + 2048, and
     // -floor(p / 256) = (255 - p) >>> 8 turns the floor into a shift. Where y
     // or c itself saturates, c(n+2) is a constant of the words.
-    logic signed [WIDTH:0]      difference;
-    logic signed [ACC-1:0]      addend_pos, addend_neg;
+    //
+    // These terms are untimed (the words are static), so their sums are
+    // ripple chains, the smallest form.
+    function automatic logic signed [WIDE-1:0] ripple(input logic [WIDE-1:0] a,
+                                                      input logic [WIDE-1:0] b,
+                                                      input logic            carry_in);
+        logic carry;
+
+        carry = carry_in;
+        for (int i = 0; i < WIDE; i++) begin
+            ripple[i] = a[i] ^ b[i] ^ carry;
+            carry     = (a[i] & b[i]) | (carry & (a[i] ^ b[i]));
+        end
+    endfunction
+
+    logic signed [WIDE-1:0]     word_n, word_d, times [16];
+    logic signed [WIDE-1:0]     difference, upper_base, bottom_sum, min_sum, ceiling;
     logic signed [MULTIPLE-1:0] multiple [16];
-    logic signed [WIDE-1:0]     top_floor;
+    logic signed [ACC-1:0]      addend_pos, addend_neg;
     logic signed [WIDTH-1:0]    c_top, c_bottom, c_max_neg, c_min_pos;
 
     always_comb begin
-        // k fd2 from seven shared sums
-        multiple[0]  = '0;
-        multiple[1]  = MULTIPLE'(fd2);
-        multiple[2]  = multiple[1] <<< 1;
-        multiple[4]  = multiple[1] <<< 2;
-        multiple[8]  = multiple[1] <<< 3;
-        multiple[3]  = multiple[2] + multiple[1];
-        multiple[5]  = multiple[4] + multiple[1];
-        multiple[7]  = multiple[8] - multiple[1];
-        multiple[9]  = multiple[8] + multiple[1];
-        multiple[11] = multiple[8] + multiple[3];
-        multiple[13] = (multiple[8] <<< 1) - multiple[3];
-        multiple[15] = (multiple[8] <<< 1) - multiple[1];
-        multiple[6]  = multiple[3] <<< 1;
-        multiple[10] = multiple[5] <<< 1;
-        multiple[12] = multiple[3] <<< 2;
-        multiple[14] = multiple[7] <<< 1;
+        word_n = WIDE'(fn2);
+        word_d = WIDE'(fd2);
 
-        // The nibble products enter inverted, -m = ~m + 1, so the three ones
-        // (at bits 8, 4 and 0) join the addend.
-        difference = (WIDTH + 1)'(fn2) - (WIDTH + 1)'(fd2);
-        addend_pos = ROUND_UP + INVERSION + (ACC'(fd2) <<< (WIDTH - 1)) + (ACC'(difference) <<< FRAC);
-        addend_neg = ROUND_UP + INVERSION + (ACC'(fd2) <<< (WIDTH - 1)) - (ACC'(difference) <<< FRAC);
+        // k fd2 from seven sums
+        times[0]  = '0;
+        times[1]  = word_d;
+        times[2]  = word_d <<< 1;
+        times[4]  = word_d <<< 2;
+        times[8]  = word_d <<< 3;
+        times[3]  = ripple(times[2], times[1], 1'b0);
+        times[5]  = ripple(times[4], times[1], 1'b0);
+        times[7]  = ripple(times[8], ~times[1], 1'b1);
+        times[9]  = ripple(times[8], times[1], 1'b0);
+        times[11] = ripple(times[8], times[3], 1'b0);
+        times[13] = ripple(times[8] <<< 1, ~times[3], 1'b1);
+        times[15] = ripple(times[8] <<< 1, ~times[1], 1'b1);
+        times[6]  = times[3] <<< 1;
+        times[10] = times[5] <<< 1;
+        times[12] = times[3] <<< 2;
+        times[14] = times[7] <<< 1;
+        for (int k = 0; k < 16; k++)
+            multiple[k] = MULTIPLE'(times[k]);
 
-        // y = +max (x = +1), y = min (x = -1), c = max with x = -1, c = min with x = +1
-        top_floor = WIDE'(((ACC'(fd2) <<< (WIDTH - 1)) - ACC'(fd2)) >>> FRAC);
-        c_top     = saturate(WIDE'(fn2) - top_floor);
-        c_bottom  = saturate((WIDE'(fd2) <<< (WIDTH - 1 - FRAC)) - WIDE'(fn2));
-        c_max_neg = saturate(WIDE'(fd2) - WIDE'(fn2) - top_floor);
-        c_min_pos = saturate(WIDE'(fn2) + WIDE'(multiple[7]));
+        // Addends 255 + 2048 fd2 +- 256 (fn2 - fd2). The nibble products
+        // enter inverted (-m = ~m + 1), so their three ones (bits 8, 4 and 0)
+        // join too. The low byte is then constant.
+        difference = ripple(word_n, ~word_d, 1'b1);
+        upper_base = (word_d <<< (WIDTH - 1 - FRAC)) | WIDE'(LOW_CARRY);
+        addend_pos = {ripple(upper_base, difference, 1'b0), LOW_BYTE};
+        addend_neg = {ripple(upper_base, ~difference, 1'b1), LOW_BYTE};
+
+        // Saturated cases, with ceiling = ceil(fd2 / 256):
+        //   y = max, x = +1:  fn2 - floor(2047 fd2 / 256) = ceiling - (8 fd2 - fn2)
+        //   y = min, x = -1:  8 fd2 - fn2
+        //   c = max, x = -1:  ceiling - (7 fd2 + fn2)
+        //   c = min, x = +1:  7 fd2 + fn2
+        ceiling    = ripple(word_d >>> FRAC, '0, fd2[FRAC-1:0] != '0);
+        bottom_sum = ripple(word_d <<< (WIDTH - 1 - FRAC), ~word_n, 1'b1);
+        min_sum    = ripple(word_n, times[7], 1'b0);
+        c_bottom   = saturate(bottom_sum);
+        c_top      = saturate(ripple(ceiling, ~bottom_sum, 1'b1));
+        c_min_pos  = saturate(min_sum);
+        c_max_neg  = saturate(ripple(ceiling, ~min_sum, 1'b1));
     end
 
     // -------------------------------------------------------------------------

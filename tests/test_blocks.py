@@ -272,3 +272,53 @@ def test_trip_points_refuse_garbled_decisions():
 def test_noise_weighted_by_duty():
     assert blocks.NoiseEstimate(30e-9, 40e-9, 0.25).density == pytest.approx(
         math.sqrt(0.75 * 900 + 0.25 * 1600) * 1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Ring-down
+# ------------------------------------------------------------------------------
+def ring_record(f0=231e6, q=20.0, span=120e-9, step=20e-12, growth=1.0):
+    time = np.arange(0.0, span, step)
+    decay = growth * math.pi * f0 / q
+    ring = 0.1 * np.exp(-decay * time) * np.cos(2 * math.pi * f0 * time + 0.4)
+    clocked = 0.02 * np.cos(2 * math.pi * 320e6 * time) + 0.01 * np.cos(2 * math.pi * 640e6 * time + 1.0)
+    return time, ring + clocked + 0.003
+
+
+@pytest.mark.parametrize("f0, q", [(231e6, 20.0), (240e6, 80.0), (252e6, 35.0)])
+def test_ring_fit_known_answer(f0, q):
+    time, signal = ring_record(f0, q)
+    found = blocks.ring_fit(time, signal, 0.0, 240e6)
+    assert found.f0_hz == pytest.approx(f0, rel=1e-4)
+    assert found.q == pytest.approx(q, rel=1e-3)
+    assert found.residual < 1e-6
+
+
+def test_ring_fit_refuses_growth_and_empty_band():
+    time, signal = ring_record(growth=-1.0)
+    with pytest.raises(ValueError):
+        blocks.ring_fit(time, signal, 0.0, 240e6)
+    time, signal = ring_record(f0=150e6)
+    with pytest.raises(ValueError):
+        blocks.ring_fit(time, signal, 0.0, 240e6)
+
+
+def test_ring_fit_refuses_garbled_records():
+    time, signal = ring_record()
+    broken = signal.copy()
+    broken[100] = np.inf
+    with pytest.raises(ValueError):
+        blocks.ring_fit(time, broken, 0.0, 240e6)
+    with pytest.raises(ValueError):
+        blocks.ring_fit(time, signal, time[-10], 240e6)
+
+
+def test_ring_sets_loop_resonance():
+    state = transfers()
+    ring = blocks.Ring(230e6, 20.0, 0.01)
+    built = blocks.build_loop(state, state, dac_from(18e-6, -44e-6), ntf.Pulse(), ring)
+    assert built.resonator.f0 == pytest.approx(230e6, rel=1e-9)
+    assert built.resonator.q == pytest.approx(20.0, rel=1e-9)
+    assert built.resonator.loss1 == pytest.approx(LOSS1, rel=1e-3)
+    with pytest.raises(ValueError):
+        blocks.build_loop(state, state, dac_from(18e-6, -44e-6), ntf.Pulse(), blocks.Ring(230e6, -20.0, 0.01))
