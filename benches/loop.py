@@ -1,8 +1,6 @@
 # ==============================================================================
 # loop.py : whole circuit from power-down, figures and model agreement
 # ==============================================================================
-import sys
-
 import numpy as np
 
 from model import agreement, blocks, spectrum, spice, wholeloop
@@ -40,8 +38,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("loop", main)

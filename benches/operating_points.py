@@ -1,8 +1,6 @@
 # ==============================================================================
 # operating_points.py : Gm-cell operating points and source compliance
 # ==============================================================================
-import sys
-
 from model import spice, trim
 
 DEVICES = [
@@ -23,29 +21,6 @@ DEVICES = [
 SOURCES = ("integrator A rail source", "integrator B rail source", "gm_in rail source")
 FIELDS = ("ids", "vgs", "vds", "vdss", "vth")
 
-DECK = """* loaded resonator operating points
-{{header}}
-{{netlist}}
-.include {fixture}
-VDD   vdd  0 {vdd}
-VPD   pd   0 0
-VCKC  ckc  0 0
-VCKD  ckd  0 {vdd}
-VV    v    0 {vdd}
-VSP   srcp 0 0
-VSN   srcn 0 0
-{codes}
-XDUT vdd 0 pd ckc ckd v srcp srcn n1p n1n n2p n2n f0 f1 f2 f3 f4 f5 f6 f7 q0 q1 q2 q3 q4 loaded_resonator
-.control
-set num_threads=1
-op
-{prints}
-quit
-.endc
-.end
-"""
-
-
 def vector(path, kind, field):
     return f"@n.xdut.{path}.nsg13_lv_{kind}[{field}]"
 
@@ -53,9 +28,7 @@ def vector(path, kind, field):
 def main():
     corner = spice.Corner.from_environment()
     prints = "\n".join(f"print {vector(path, kind, field)}" for _, path, kind in DEVICES for field in FIELDS)
-    codes = spice.code_sources("f", 128, trim.F_BITS, corner.vdd) + "\n" + \
-        spice.code_sources("q", 16, trim.Q_BITS, corner.vdd)
-    deck = DECK.format(fixture=trim.FIXTURE, vdd=corner.vdd, codes=codes, prints=prints)
+    deck = trim.static_deck(corner, 128, 16, "op\n" + prints)
     log = spice.run(deck, corner.directory, "operating_points", header=corner.header, netlist=corner.netlist)
 
     values = {}
@@ -80,8 +53,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"operating_points: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("operating_points", main)

@@ -1,8 +1,6 @@
 # ==============================================================================
 # resonator.py : trim and small-signal f0 of the loaded resonator
 # ==============================================================================
-import sys
-
 from model import spice, trim
 
 
@@ -19,8 +17,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"resonator: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("resonator", main)

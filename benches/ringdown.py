@@ -1,8 +1,6 @@
 # ==============================================================================
 # ringdown.py : trim, then ring the loaded resonator down after a kick
 # ==============================================================================
-import sys
-
 from model import spice, trim
 
 Q_MIN = 30
@@ -23,8 +21,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"ringdown: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("ringdown", main)

@@ -1,8 +1,6 @@
 # ==============================================================================
 # ringdown_mc.py : nominal trim, then ring down one mismatch sample
 # ==============================================================================
-import sys
-
 from model import spice, trim
 
 Q_MIN = 30
@@ -26,8 +24,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"ringdown_mc: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("ringdown_mc", main)

@@ -1,6 +1,6 @@
-=====================
+===================
 Pacora design notes
-=====================
+===================
 
 1. Look-ahead filter against resonator Q
 ========================================
@@ -28,7 +28,7 @@ so their ratio does not depend on the filter, and the one-bit requantisation
 of y adds its own error. Only resonator Q lowers the in-band error. With the
 filter off, Q = 160 gives 51.3 / 48.0 dB. The paper's fd2 near 1.09 makes the
 state diverge unless it saturates, and a 12-bit word with 8 fractional bits
-keeps |y| below 2.6 for fd2 <= 1 without saturating.
+keeps ``|y|`` below 2.6 for fd2 <= 1 without saturating.
 
 The product words are FN2 = F00h (-1.0) and FD2 = F80h (-0.5), the best
 setting found at Q = 80, so that the filter is in the loop as specified. Q is
@@ -103,7 +103,7 @@ The trim target is an AC Q, so the Q that the loop sees is nearer 140.
 Each failure met in this first cut is listed with its cause and fix.
 
 4.1 Q units leaked current at code 0
--------------------------------------
+------------------------------------
 
 The first Q bits were cross-coupled inverter pairs on rails of their own, fed
 by long PMOS copies of the bias unit. Their NMOS gates sit at the node common
@@ -153,10 +153,16 @@ then closes on the sampling edge, as the model assumes.
 -------------------------------------------------
 
 With 20 uA and 48 uA DAC currents on 0.7 pF nodes, one pulse moved N2 by about
-0.15 V differential, and the loop settled into large swings of 0.35 V to
-0.42 V. The resonator current and node capacitance were doubled (gm about
-2 mS, 500 uA a cell), which halves the swing for the same full scale and
-improves the thermal noise.
+0.15 V differential, and the loop settled into swings of 0.35 V to 0.42 V. A
+ring-down with the DAC switching every clock (the model bench's ring run) read
+f0 = 229.8 MHz and Q = 26 at tt against a trimmed 240 MHz and an AC Q of 77.
+Shrinking the DAC's current-source and switch capacitance changed nothing
+(228.7 MHz, Q = 24), while a quarter of the DAC current gave 235.7 MHz and
+Q = 64, so the cause is the swing and not switched-capacitor loading. The
+resonator was scaled twice, each time doubling every inverter, rail source,
+Q unit and capacitor: the last step (1 mA a cell, gm about 4 mS) reads
+237.0 MHz and Q = 49 in the same run. The remaining shift still lowers the
+loop's notch and the model's SNDR.
 
 4.7 Pole fit badly conditioned
 ------------------------------
@@ -174,14 +180,22 @@ over all cycles then read Q = 44 for a Q of 30. The envelope is half the
 peak-to-peak swing of each cycle, and the fit stops where the envelope drops
 below 2% of its first value.
 
-4.9 Measurements lost between ngspice plots
--------------------------------------------
+4.9 Trim at the top of the F range at the fast corner
+-----------------------------------------------------
+
+After the second scaling the fast corner trims to F = 245, 252 and 255 at
+-20, 27 and 85 C, and reaches 240.65 MHz at 85 C with the code at its top.
+The row still holds (240 MHz ±2%), but the fixed node capacitance must grow by
+about 5% to give the fast, hot corner the same margin as the others.
+
+4.10 Measurements lost between ngspice plots
+--------------------------------------------
 
 The powerdown bench's second transient opens a new plot, and the first run's
 figure could not be read there. The figure is now printed before the second
 run and read back as tran1.i_ua.
 
-4.10 Headroom at the slow corner
+4.11 Headroom at the slow corner
 --------------------------------
 
 The rail sources run in triode at ss, 1.08 V, -20 C (section 2). This is not

@@ -88,7 +88,7 @@ no limit was eased.
      - A ±2 filter word wraps +1 + c to a negative value when c is largest.
      - medium
      - 12-bit saturating word with 8 fractional bits.
-     - Logic bench saturation cases; the model logs max |c| and |y|.
+     - Logic bench saturation cases; the model logs the largest ``|c|`` and ``|y|``.
    * - DR10
      - The filter's gain in SNDR is unproven and the tone can leave x.
      - high

@@ -16,6 +16,10 @@ export SDC_FILE           = $(FILTER_FLOW)/constraint.sdc
 export FILTER_SDC         = $(FILTER_FLOW)/constraint.sdc
 export ABC_CLOCK_PERIOD_IN_PS = 3125
 
+# The static word terms stay a module of their own, so their untimed sums
+# do not look like late arrivals to the mapper of the loop.
+export SYNTH_HIERARCHICAL = 1
+
 # Lets the flow choose and swap multiplier and adder architectures for timing
 export SWAP_ARITH_OPERATORS = 1
 export OPENROAD_HIERARCHICAL = 1

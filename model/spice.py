@@ -4,6 +4,7 @@
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -129,3 +130,12 @@ def read_table(path, columns):
     if data.shape[1] != 2 * columns:
         raise SimulationError(f"{path} has {data.shape[1]} columns, expected {2 * columns}")
     return np.column_stack([data[:, 0]] + [data[:, 2 * index + 1] for index in range(columns)])
+
+
+def bench_main(name, main):
+    """Run a command bench's main; a failed simulation or a bad record exits non-zero."""
+    try:
+        main()
+    except (SimulationError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -101,7 +101,7 @@ VDD   vdd  0 {vdd}
 VPD   pd   0 0
 """
 
-AC_BODY = """VCKC  ckc  0 0
+STATIC_BODY = """VCKC  ckc  0 0
 VCKD  ckd  0 {vdd}
 VV    v    0 {vdd}
 VSP   srcp 0 dc 0 ac 0.5
@@ -110,11 +110,17 @@ VSN   srcn 0 dc 0 ac -0.5
 XDUT vdd 0 pd ckc ckd v srcp srcn n1p n1n n2p n2n f0 f1 f2 f3 f4 f5 f6 f7 q0 q1 q2 q3 q4 loaded_resonator
 .control
 set num_threads=1
-{runs}
+{control}
 quit
 .endc
 .end
 """
+
+
+def static_deck(corner, f_code, q_code, control):
+    """The loaded resonator with its clocks held, the input on an AC source, and a control body."""
+    return (DECK_HEAD.format(title="static", fixture=FIXTURE, vdd=corner.vdd)
+            + STATIC_BODY.format(vdd=corner.vdd, codes=_codes(f_code, q_code, corner.vdd), control=control))
 
 
 def _codes(f_code, q_code, level):
@@ -134,8 +140,7 @@ def ac_points(corner, header, codes, directory, name):
         runs += [_alter_codes(f_code, q_code, corner.vdd), "op",
                  "ac dec 400 100e6 600e6",
                  f"wrdata {name}_{index}.txt real(v(n2p,n2n)) imag(v(n2p,n2n))"]
-    deck = (DECK_HEAD.format(title="ac", fixture=FIXTURE, vdd=corner.vdd)
-            + AC_BODY.format(vdd=corner.vdd, codes=_codes(*codes[0], corner.vdd), runs="\n".join(runs)))
+    deck = static_deck(corner, *codes[0], "\n".join(runs))
     spice.run(deck, directory, name, header=header, netlist=corner.netlist)
     results = []
     for index in range(len(codes)):

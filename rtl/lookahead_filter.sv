@@ -21,13 +21,7 @@ module lookahead_filter #(
     localparam int MULTIPLE = WIDTH + 4;
     localparam int NIBBLES  = WIDTH / 4;
 
-    localparam logic signed [WIDTH-1:0] WORD_MAX  = {1'b0, {(WIDTH - 1){1'b1}}};
-    localparam logic signed [WIDTH-1:0] WORD_MIN  = {1'b1, {(WIDTH - 1){1'b0}}};
-    // 255 for the floor plus 256 + 16 + 1 for the inverted nibble products
-    localparam int                      ADDEND_LOW = (1 << FRAC) - 1 + (1 << 8) + (1 << 4) + 1;
-    localparam logic [FRAC-1:0]         LOW_BYTE   = FRAC'(ADDEND_LOW);
-    localparam logic [1:0]              LOW_CARRY  = 2'(ADDEND_LOW >> FRAC);
-    localparam logic        [WIDTH-1:0] SIGN_BIT  = {1'b1, {(WIDTH - 1){1'b0}}};
+    localparam logic [WIDTH-1:0] SIGN_BIT = {1'b1, {(WIDTH - 1){1'b0}}};
 
     // c + 256 saturates for a top nibble of 0111, c - 256 for 1000, which
     // are picks 15 and 0 of the offset top nibble
@@ -44,15 +38,6 @@ module lookahead_filter #(
 
     function automatic logic below_word(input logic signed [WIDE-1:0] value);
         below_word = value[WIDE-1] && value[WIDE-2:WIDTH-1] != '1;
-    endfunction
-
-    function automatic logic signed [WIDTH-1:0] saturate(input logic signed [WIDE-1:0] value);
-        if (above_word(value))
-            saturate = WORD_MAX;
-        else if (below_word(value))
-            saturate = WORD_MIN;
-        else
-            saturate = WIDTH'(value);
     endfunction
 
     // s_pos: value >= -1, s_neg: value >= +1, at full width
@@ -82,72 +67,24 @@ module lookahead_filter #(
     // is summed from multiples of fd2 picked by the nibbles of c + 2048, and
     // -floor(p / 256) = (255 - p) >>> 8 turns the floor into a shift. Where y
     // or c itself saturates, c(n+2) is a constant of the words.
-    //
-    // These terms are untimed (the words are static), so their sums are
-    // ripple chains, the smallest form.
-    function automatic logic signed [WIDE-1:0] ripple(input logic [WIDE-1:0] a,
-                                                      input logic [WIDE-1:0] b,
-                                                      input logic            carry_in);
-        logic carry;
+    logic [15:0][MULTIPLE-1:0] multiple;
+    logic signed [ACC-1:0]     addend_pos, addend_neg;
+    logic signed [WIDTH-1:0]   c_top, c_bottom, c_max_neg, c_min_pos;
 
-        carry = carry_in;
-        for (int i = 0; i < WIDE; i++) begin
-            ripple[i] = a[i] ^ b[i] ^ carry;
-            carry     = (a[i] & b[i]) | (carry & (a[i] ^ b[i]));
-        end
-    endfunction
-
-    logic signed [WIDE-1:0]     word_n, word_d, times [16];
-    logic signed [WIDE-1:0]     difference, upper_base, bottom_sum, min_sum, ceiling;
-    logic signed [MULTIPLE-1:0] multiple [16];
-    logic signed [ACC-1:0]      addend_pos, addend_neg;
-    logic signed [WIDTH-1:0]    c_top, c_bottom, c_max_neg, c_min_pos;
-
-    always_comb begin
-        word_n = WIDE'(fn2);
-        word_d = WIDE'(fd2);
-
-        // k fd2 from seven sums
-        times[0]  = '0;
-        times[1]  = word_d;
-        times[2]  = word_d <<< 1;
-        times[4]  = word_d <<< 2;
-        times[8]  = word_d <<< 3;
-        times[3]  = ripple(times[2], times[1], 1'b0);
-        times[5]  = ripple(times[4], times[1], 1'b0);
-        times[7]  = ripple(times[8], ~times[1], 1'b1);
-        times[9]  = ripple(times[8], times[1], 1'b0);
-        times[11] = ripple(times[8], times[3], 1'b0);
-        times[13] = ripple(times[8] <<< 1, ~times[3], 1'b1);
-        times[15] = ripple(times[8] <<< 1, ~times[1], 1'b1);
-        times[6]  = times[3] <<< 1;
-        times[10] = times[5] <<< 1;
-        times[12] = times[3] <<< 2;
-        times[14] = times[7] <<< 1;
-        for (int k = 0; k < 16; k++)
-            multiple[k] = MULTIPLE'(times[k]);
-
-        // Addends 255 + 2048 fd2 +- 256 (fn2 - fd2). The nibble products
-        // enter inverted (-m = ~m + 1), so their three ones (bits 8, 4 and 0)
-        // join too. The low byte is then constant.
-        difference = ripple(word_n, ~word_d, 1'b1);
-        upper_base = (word_d <<< (WIDTH - 1 - FRAC)) | WIDE'(LOW_CARRY);
-        addend_pos = {ripple(upper_base, difference, 1'b0), LOW_BYTE};
-        addend_neg = {ripple(upper_base, ~difference, 1'b1), LOW_BYTE};
-
-        // Saturated cases, with ceiling = ceil(fd2 / 256):
-        //   y = max, x = +1:  fn2 - floor(2047 fd2 / 256) = ceiling - (8 fd2 - fn2)
-        //   y = min, x = -1:  8 fd2 - fn2
-        //   c = max, x = -1:  ceiling - (7 fd2 + fn2)
-        //   c = min, x = +1:  7 fd2 + fn2
-        ceiling    = ripple(word_d >>> FRAC, '0, fd2[FRAC-1:0] != '0);
-        bottom_sum = ripple(word_d <<< (WIDTH - 1 - FRAC), ~word_n, 1'b1);
-        min_sum    = ripple(word_n, times[7], 1'b0);
-        c_bottom   = saturate(bottom_sum);
-        c_top      = saturate(ripple(ceiling, ~bottom_sum, 1'b1));
-        c_min_pos  = saturate(min_sum);
-        c_max_neg  = saturate(ripple(ceiling, ~min_sum, 1'b1));
-    end
+    lookahead_words #(
+        .WIDTH(WIDTH),
+        .FRAC (FRAC)
+    ) words (
+        .fn2       (fn2),
+        .fd2       (fd2),
+        .multiple  (multiple),
+        .addend_pos(addend_pos),
+        .addend_neg(addend_neg),
+        .c_top     (c_top),
+        .c_bottom  (c_bottom),
+        .c_max_neg (c_max_neg),
+        .c_min_pos (c_min_pos)
+    );
 
     // -------------------------------------------------------------------------
     // Sequencing
@@ -241,9 +178,9 @@ module lookahead_filter #(
             middle = '0;
             low    = '0;
             for (int k = 0; k < 16; k++) begin
-                high   |= {ACC{c_picks[32 + k]}} & (~ACC'(multiple[k]) <<< 8);
-                middle |= {ACC{c_picks[16 + k]}} & (~ACC'(multiple[k]) <<< 4);
-                low    |= {ACC{c_picks[k]}} & ~ACC'(multiple[k]);
+                high   |= {ACC{c_picks[32 + k]}} & (~ACC'(signed'(multiple[k])) <<< 8);
+                middle |= {ACC{c_picks[16 + k]}} & (~ACC'(signed'(multiple[k])) <<< 4);
+                low    |= {ACC{c_picks[k]}} & ~ACC'(signed'(multiple[k]));
             end
             addend = x_state ? addend_pos : addend_neg;
 
@@ -287,6 +224,112 @@ module lookahead_filter #(
             s_pos <= phase ? recursion[0].next.pos : recursion[1].next.pos;
             s_neg <= phase ? recursion[0].next.neg : recursion[1].next.neg;
         end
+    end
+
+endmodule
+
+
+// =============================================================================
+// Terms of the static words, kept as their own module so that synthesis
+// does not take their deep (untimed) sums for late arrivals in the loop.
+// =============================================================================
+/* verilator lint_off DECLFILENAME */
+module lookahead_words #(
+    parameter int WIDTH = 12,
+    parameter int FRAC  = 8
+) (
+    input  logic signed [WIDTH-1:0]            fn2,
+    input  logic signed [WIDTH-1:0]            fd2,
+    output logic        [15:0][WIDTH+3:0]      multiple,
+    output logic signed [2*WIDTH:0]            addend_pos,
+    output logic signed [2*WIDTH:0]            addend_neg,
+    output logic signed [WIDTH-1:0]            c_top,
+    output logic signed [WIDTH-1:0]            c_bottom,
+    output logic signed [WIDTH-1:0]            c_max_neg,
+    output logic signed [WIDTH-1:0]            c_min_pos
+);
+/* verilator lint_on DECLFILENAME */
+
+    localparam int WIDE = 2 * WIDTH + 1 - FRAC;
+
+    localparam logic signed [WIDTH-1:0] WORD_MAX  = {1'b0, {(WIDTH - 1){1'b1}}};
+    localparam logic signed [WIDTH-1:0] WORD_MIN  = {1'b1, {(WIDTH - 1){1'b0}}};
+
+    // 255 for the floor plus 256 + 16 + 1 for the inverted nibble products
+    localparam int                      ADDEND    = (1 << FRAC) - 1 + (1 << 8) + (1 << 4) + 1;
+    localparam logic        [FRAC-1:0]  LOW_BYTE  = FRAC'(ADDEND);
+    localparam logic        [1:0]       LOW_CARRY = 2'(ADDEND >> FRAC);
+
+    function automatic logic signed [WIDTH-1:0] saturate(input logic signed [WIDE-1:0] value);
+        if (!value[WIDE-1] && value[WIDE-2:WIDTH-1] != '0)
+            saturate = WORD_MAX;
+        else if (value[WIDE-1] && value[WIDE-2:WIDTH-1] != '1)
+            saturate = WORD_MIN;
+        else
+            saturate = WIDTH'(value);
+    endfunction
+
+    // The words are static, so these sums are untimed ripple chains, the
+    // smallest form.
+    function automatic logic signed [WIDE-1:0] ripple(input logic [WIDE-1:0] a,
+                                                      input logic [WIDE-1:0] b,
+                                                      input logic            carry_in);
+        logic carry;
+
+        carry = carry_in;
+        for (int i = 0; i < WIDE; i++) begin
+            ripple[i] = a[i] ^ b[i] ^ carry;
+            carry     = (a[i] & b[i]) | (carry & (a[i] ^ b[i]));
+        end
+    endfunction
+
+    logic signed [WIDE-1:0] word_n, word_d, times [16];
+    logic signed [WIDE-1:0] difference, upper_base, bottom_sum, min_sum, ceiling;
+
+    always_comb begin
+        word_n = WIDE'(fn2);
+        word_d = WIDE'(fd2);
+
+        // k fd2 from seven sums
+        times[0]  = '0;
+        times[1]  = word_d;
+        times[2]  = word_d <<< 1;
+        times[4]  = word_d <<< 2;
+        times[8]  = word_d <<< 3;
+        times[3]  = ripple(times[2], times[1], 1'b0);
+        times[5]  = ripple(times[4], times[1], 1'b0);
+        times[7]  = ripple(times[8], ~times[1], 1'b1);
+        times[9]  = ripple(times[8], times[1], 1'b0);
+        times[11] = ripple(times[8], times[3], 1'b0);
+        times[13] = ripple(times[8] <<< 1, ~times[3], 1'b1);
+        times[15] = ripple(times[8] <<< 1, ~times[1], 1'b1);
+        times[6]  = times[3] <<< 1;
+        times[10] = times[5] <<< 1;
+        times[12] = times[3] <<< 2;
+        times[14] = times[7] <<< 1;
+        for (int k = 0; k < 16; k++)
+            multiple[k] = (WIDTH + 4)'(times[k]);
+
+        // Addends 255 + 2048 fd2 +- 256 (fn2 - fd2). The nibble products
+        // enter inverted (-m = ~m + 1), so their three ones (bits 8, 4 and 0)
+        // join too. The low byte is then constant.
+        difference = ripple(word_n, ~word_d, 1'b1);
+        upper_base = (word_d <<< (WIDTH - 1 - FRAC)) | WIDE'(LOW_CARRY);
+        addend_pos = {ripple(upper_base, difference, 1'b0), LOW_BYTE};
+        addend_neg = {ripple(upper_base, ~difference, 1'b1), LOW_BYTE};
+
+        // Saturated cases, with ceiling = ceil(fd2 / 256):
+        //   y = max, x = +1:  fn2 - floor(2047 fd2 / 256) = ceiling - (8 fd2 - fn2)
+        //   y = min, x = -1:  8 fd2 - fn2
+        //   c = max, x = -1:  ceiling - (7 fd2 + fn2)
+        //   c = min, x = +1:  7 fd2 + fn2
+        ceiling    = ripple(word_d >>> FRAC, '0, fd2[FRAC-1:0] != '0);
+        bottom_sum = ripple(word_d <<< (WIDTH - 1 - FRAC), ~word_n, 1'b1);
+        min_sum    = ripple(word_n, times[7], 1'b0);
+        c_bottom   = saturate(bottom_sum);
+        c_top      = saturate(ripple(ceiling, ~bottom_sum, 1'b1));
+        c_min_pos  = saturate(min_sum);
+        c_max_neg  = saturate(ripple(ceiling, ~min_sum, 1'b1));
     end
 
 endmodule
