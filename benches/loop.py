@@ -1,6 +1,8 @@
 # ==============================================================================
 # loop.py : whole circuit from power-down, figures and model agreement
 # ==============================================================================
+import sys
+
 import numpy as np
 
 from model import agreement, blocks, spectrum, spice, wholeloop
@@ -33,8 +35,11 @@ def main():
     print(f"dac_edge_spread_ps = {run.edge_spread_ps:.1f}")
     print(f"dac_transitions_per_period = {run.transitions_per_period}")
 
-    # printed last, because a record that never settles gives no wake-up figure
-    print(f"wake_us = {agreement.wake_us(run.dout, TONE_HZ):.3f}")
+    # a tone that never settles gives no wake-up figure, and the row reads it as missed
+    try:
+        print(f"wake_us = {agreement.wake_us(run.dout, TONE_HZ):.3f}")
+    except agreement.NotSettled as error:
+        print(f"loop: no wake-up figure, {error}", file=sys.stderr)
 
 
 if __name__ == "__main__":

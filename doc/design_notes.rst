@@ -43,23 +43,23 @@ The table below lists the Gm-cell devices of the loaded resonator at ss,
 1.08 V, -20 C, with F = 128 and Q = 16, from the ``operating_points`` bench
 (``signoff sim signoff/pacora.toml operating_points --corner slow``, schematic).
 
-========================  =====  ======  ======  ========  ======
-device                    ID uA  VGS V   VDS V   VDSAT V   VTH V
-========================  =====  ======  ======  ========  ======
-integrator A rail source  261.0   0.506   0.104     0.122   0.432
-integrator A main NMOS     41.4   0.465   0.467     0.114   0.417
-integrator A main PMOS     43.4   0.511   0.509     0.119   0.453
-integrator A diode NMOS    42.5   0.467   0.467     0.114   0.417
-integrator A diode PMOS    42.1   0.509   0.509     0.118   0.453
-integrator A cross NMOS    46.6   0.467   0.467     0.114   0.416
-integrator A cross PMOS    45.0   0.509   0.509     0.118   0.452
-integrator B rail source  261.2   0.506   0.105     0.122   0.432
-integrator B main NMOS     42.5   0.467   0.465     0.114   0.417
-integrator B main PMOS     41.8   0.509   0.510     0.118   0.452
-gm_in rail source          23.3   0.506   0.070     0.122   0.432
-gm_in NMOS                 14.0   0.474   0.465     0.140   0.361
-gm_in PMOS                 10.3   0.536   0.544     0.136   0.431
-========================  =====  ======  ======  ========  ======
+========================  ======  ======  ======  ========  ======
+device                    ID uA   VGS V   VDS V   VDSAT V   VTH V
+========================  ======  ======  ======  ========  ======
+integrator A rail source   522.0   0.506   0.104     0.122   0.432
+integrator A main NMOS      84.3   0.466   0.466     0.114   0.417
+integrator A main PMOS      85.0   0.509   0.510     0.118   0.453
+integrator A diode NMOS     84.2   0.466   0.466     0.114   0.417
+integrator A diode PMOS     85.1   0.510   0.510     0.118   0.453
+integrator A cross NMOS     92.4   0.466   0.466     0.114   0.416
+integrator A cross PMOS     90.9   0.510   0.510     0.118   0.452
+integrator B rail source   522.0   0.506   0.104     0.122   0.432
+integrator B main NMOS      84.2   0.466   0.466     0.114   0.417
+integrator B main PMOS      85.1   0.510   0.510     0.118   0.453
+gm_in rail source           23.3   0.506   0.070     0.122   0.432
+gm_in NMOS                  14.0   0.474   0.466     0.140   0.361
+gm_in PMOS                  10.3   0.536   0.543     0.136   0.431
+========================  ======  ======  ======  ========  ======
 
 The inverters need the sum of an NMOS and a PMOS gate voltage near threshold,
 0.97 V at this corner, so the rail sources are left with about 0.1 V and run
@@ -80,15 +80,15 @@ in the loop).
 =======  ======  ======  ======  =======  =====  ==================  ===================
 corner   temp C  F code  Q code  f0 MHz   Q AC   f0 at F = 0 (MHz)   f0 at F = 255 (MHz)
 =======  ======  ======  ======  =======  =====  ==================  ===================
-tt          -20     134      11   239.66   70.1               407.5                174.7
-tt           27     142      18   239.67   76.6               417.4                179.0
-tt           85     149      26   239.97   81.7               426.1                183.3
-slow        -20      50       5   240.35   81.0               309.8                125.3
-slow         27      61      13   239.85   83.5               323.9                131.3
-slow         85      72      21   239.52   68.3               338.0                137.6
-fast        -20     234      15   240.08   83.0               504.1                229.3
-fast         27     240      21   240.10   73.9               511.2                232.5
-fast         85     245      29   239.95   68.1               516.1                235.2
+tt          -20     142      10   239.80   73.1               418.6                179.0
+tt           27     150      17   239.86   80.2               428.6                183.3
+tt           85     157      25   240.20   83.9               437.5                187.7
+slow        -20      56       4   240.26   84.8               318.5                128.4
+slow         27      67      11   239.87   73.3               332.9                134.4
+slow         85      78      20   239.66   80.2               347.2                140.8
+fast        -20     245      14   240.21   74.0               517.4                235.1
+fast         27     252      20   239.76   65.0               524.6                238.3
+fast         85     255      29   240.65   76.8               529.7                241.1
 =======  ======  ======  ======  =======  =====  ==================  ===================
 
 The ring-down reads a higher Q than the AC fit for the same codes: 146, 135 and

@@ -16,9 +16,6 @@ export SDC_FILE           = $(FILTER_FLOW)/constraint.sdc
 export FILTER_SDC         = $(FILTER_FLOW)/constraint.sdc
 export ABC_CLOCK_PERIOD_IN_PS = 3125
 
-# The static word terms stay a module of their own, so their untimed sums
-# do not look like late arrivals to the mapper of the loop.
-export SYNTH_HIERARCHICAL = 1
 
 # Lets the flow choose and swap multiplier and adder architectures for timing
 export SWAP_ARITH_OPERATORS = 1
@@ -34,8 +31,8 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 # ------------------------------------------------------------------------------
 # Floorplan and placement
 # ------------------------------------------------------------------------------
-export CORE_UTILIZATION = 55
-export PLACE_DENSITY    = 0.70
+export CORE_UTILIZATION = 60
+export PLACE_DENSITY    = 0.75
 export MAKE_TRACKS      = $(FILTER_FLOW)/make_tracks.tcl
 export FILL_CELLS       = sg13g2_fill_1 sg13g2_fill_2
 
@@ -46,7 +43,7 @@ export FILL_CELLS       = sg13g2_fill_1 sg13g2_fill_2
 export CTS_CLUSTER_SIZE  = 8
 export CTS_BUF_DISTANCE  = 100
 export HOLD_SLACK_MARGIN  = 0.05
-export SETUP_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.20
 
 # Timing repair runs after the tree from POST_CTS_TCL, with the SDC read again.
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -48,7 +48,7 @@ set_false_path -from [get_ports {fn2[*] fd2[*]}]
 # second period, and the output bits take its result in the period that
 # follows its load, so its paths have two periods (1.5 from the x registers,
 # which load on the falling edge). Hold stays at the launch edge.
-set recursion_state  {recursion*c_picks* recursion*over_max* recursion*over_min*}
+set recursion_state  {recursion*c_magnitude* recursion*c_positive* recursion*over_m* recursion*_nibble*}
 set recursion_starts [get_cells [concat $recursion_state {recursion*x_state*}]]
 set recursion_ends   [get_cells [concat $recursion_state {s_pos* s_neg*}]]
 set_multicycle_path -setup 2 -from $recursion_starts -to $recursion_ends

@@ -42,27 +42,34 @@ module tb_lookahead;
     endfunction
 
     // -------------------------------------------------------------------------
-    // c from a recursion's state: flags, or one-hot nibbles of c + 2048
+    // c from a recursion's state: rails, or radix-16 Booth digits given as
+    // three one-hot magnitude bytes above three flags for a positive digit
     // -------------------------------------------------------------------------
     function automatic int state_value(input logic over_max, input logic over_min,
-                                       input logic [47:0] picks, input int cycle,
+                                       input logic [31:0] digits, input int cycle,
                                        inout logic bad);
-        logic [11:0] offset;
+        int value;
 
         if (over_max && over_min) begin
             complain("both overflow flags", cycle);
             bad = 1'b1;
         end
+        value = 0;
         for (int k = 0; k < 3; k++) begin
-            if (!$onehot(picks[16*k +: 16])) begin
-                complain("nibble pick not one-hot", cycle);
+            logic [7:0] magnitude;
+            int         size;
+
+            magnitude = digits[3 + 8*k +: 8];
+            if (!$onehot0(magnitude)) begin
+                complain("digit magnitude not one-hot", cycle);
                 bad = 1'b1;
             end
-            offset[4*k +: 4] = 4'($clog2(picks[16*k +: 16]));
+            size = magnitude == 0 ? 0 : $clog2(magnitude) + 1;
+            value += (digits[k] ? size : -size) * (1 << (4 * k));
         end
         if (over_max) return 2047;
         if (over_min) return -2048;
-        return int'($signed(offset ^ 12'h800));
+        return value;
     endfunction
 
     // -------------------------------------------------------------------------
@@ -79,10 +86,10 @@ module tb_lookahead;
         // c(n) sits in the state of its own recursion
         if (n % 2 == 0)
             c = state_value(dut.recursion[0].over_max, dut.recursion[0].over_min,
-                            dut.recursion[0].c_picks, n, bad);
+                            {dut.recursion[0].c_magnitude, dut.recursion[0].c_positive}, n, bad);
         else
             c = state_value(dut.recursion[1].over_max, dut.recursion[1].over_min,
-                            dut.recursion[1].c_picks, n, bad);
+                            {dut.recursion[1].c_magnitude, dut.recursion[1].c_positive}, n, bad);
         if (s_pos !== 1'(want_pos)) begin complain("s_pos", n); bad = 1'b1; end
         if (s_neg !== 1'(want_neg)) begin complain("s_neg", n); bad = 1'b1; end
         if (c != want_c) begin complain("c", n); bad = 1'b1; end

@@ -1,0 +1,230 @@
+Look-ahead filter
+=================
+
+1. Function
+-----------
+
+The look-ahead filter realises (1 + fn2 z^-2)/(1 + fd2 z^-2) inside the loop. For each
+comparator decision x(n) = ±1 it keeps
+
+.. code-block:: text
+
+   y(n) = sat(x(n) + c(n))
+   c(n) = sat(fn2 x(n-2) - floor(fd2 y(n-2)))
+
+in 12-bit two's complement words with 8 fractional bits (range -8 to 8, saturating, floor by
+arithmetic shift). Before sample n starts it has already launched both candidate output bits,
+s_pos = (+1 + c(n) >= 0) and s_neg = (-1 + c(n) >= 0), so the kit mux2 outside the filter forms
+v(n) = x(n) ? s_pos : s_neg within one gate delay of the comparator. The bit conventions are those
+of the architecture's bit table. With FN2 = FD2 = 0 the filter is transparent: s_pos = 1,
+s_neg = 0 and v(n) = x(n) in every clock.
+
+The Python reference in ``model/filter.py`` computes the same words bit for bit and is shared
+by the loop model and the logic bench.
+
+2. Ports
+--------
+
+The filter has the ports below. FN2 and FD2 are pins of the macro tied to constant levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ``clk``
+     - in
+     - 1
+     - sample clock, 320 MHz
+   * - ``rst_n``
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - ``x``
+     - in
+     - 1
+     - comparator decision from the SR latch, 1 = input positive
+   * - ``fn2``
+     - in
+     - 12
+     - numerator word, two's complement, 8 fractional bits
+   * - ``fd2``
+     - in
+     - 12
+     - denominator word, same format
+   * - ``s_pos``
+     - out
+     - 1
+     - output bit for x = 1, launched on the rising edge
+   * - ``s_neg``
+     - out
+     - 1
+     - output bit for x = 0, launched on the rising edge
+
+3. Operation
+------------
+
+While ``rst_n`` is low every state is zero and the outputs hold s_pos = 1, s_neg = 0, the bits
+for c = 0. The first falling edge after the release captures x(0), and the period in which it
+falls is sample 0. FN2 and FD2 must only change while ``rst_n`` is low, because their paths are
+not timed.
+
+x(n) is captured on the falling edge of period n. The bits for sample n + 1 are launched on the
+rising edge that starts period n + 1, so the output flop, which samples the mux on the falling
+edge of a later gated clock, has about half a period of hold.
+
+4. Implementation
+-----------------
+
+Even and odd samples form two independent recursions, because c(n + 2) depends only on c(n) and
+x(n). Each recursion has its own registers and loads them every second period, so its
+arithmetic has two clock periods (1.5 from the falling-edge x register). With y unsaturated,
+
+.. code-block:: text
+
+   c(n+2) = x(n) (fn2 - fd2) - floor(fd2 c(n) / 256)
+
+so x only selects an addend and the product sees c alone. The product -fd2 c(n) is summed in
+carry-save form from the three radix-16 Booth digits of c(n), each picking one of the multiples
+1 to 8 of fd2, and -floor(p / 256) = (255 - p) >>> 8 turns the floor into a shift. Both values of
+x are carried through the final adder, so x only selects the finished result. The state keeps
+the Booth digits of the unsaturated sum, one-hot, with flags for a saturated c and for the two
+top nibbles at which y saturates, so neither saturation nor a digit decoder sits at the start
+of the loop. The four saturated cases (y at either rail, and c at either rail) give constants of
+the words. The multiples, addends and constants depend on FN2 and FD2 alone and are computed in
+the ``lookahead_words`` module.
+
+The registers are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Edge
+     - Reset
+     - Content
+   * - ``started``
+     - fall
+     - 0
+     - x(0) has been captured
+   * - ``phase``
+     - rise
+     - 0
+     - parity of the current sample
+   * - ``primed``
+     - rise
+     - 0
+     - sample 0 is over, state updates enabled
+   * - ``recursion[r].x_state``
+     - fall, every second
+     - 0
+     - x of the last sample of parity r
+   * - ``recursion[r].c_magnitude``, ``c_positive``
+     - rise, every second
+     - 0 (c = 0)
+     - Booth digits of c, one-hot magnitude (24 bits) and sign (3 bits)
+   * - ``recursion[r].over_max``, ``over_min``
+     - rise, every second
+     - 0
+     - c saturated at +2047 or -2048 LSB
+   * - ``recursion[r].top_nibble``, ``bottom_nibble``
+     - rise, every second
+     - 0
+     - top nibble of c is 0111 or 1000, so y saturates for x = 1 or x = 0
+   * - ``s_pos``, ``s_neg``
+     - rise
+     - 1, 0
+     - output bits of the current sample
+
+5. Timing
+---------
+
+The constraints below are those of the flow's SDC, at 320 MHz (3.125 ns) with a 5% derate on
+every delay, early and late.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Launch
+     - Capture
+     - Budget
+   * - ``x`` to ``x_state``
+     - SR latch, 0.2 to 0.4 ns after the rising edge
+     - falling edge
+     - half a period
+   * - recursion state to state and to ``s_pos``, ``s_neg``
+     - rising edge
+     - rising edge two periods later
+     - two periods (multicycle 2, hold at the launch edge)
+   * - ``x_state`` to state and outputs
+     - falling edge
+     - rising edge 1.5 periods later
+     - 1.5 periods (multicycle 2)
+   * - ``s_pos``, ``s_neg`` to the output flop
+     - rising edge
+     - falling edge
+     - half a period less 0.4 ns for the mux and setup
+   * - ``fn2``, ``fd2``
+     - static
+     -
+     - false path
+
+6. Verification
+---------------
+
+The logic bench runs the RTL in Verilator against vectors that ``model/filter.py`` writes for
+each run with a fixed seed, and checks s_pos, s_neg, v and the internal c in every cycle. It adds
+checks that do not rely on the reference: the bit table at full width on the internal c, the
+transparent case (FN2 = FD2 = 0), and both rails held under saturation. An Icarus test fails on
+any unknown output after reset, including a reset asserted and released in either clock phase.
+The d_cosim library built by ``ngspice vlnggen`` runs in ``benches/logic/cosim_check.sp`` at
+320 MHz with set bridge delays.
+
+The segments of the logic bench are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - FN2
+     - FD2
+     - Cycles
+     - x
+     - Checks beyond the reference
+   * - 0
+     - 0
+     - 3000
+     - random
+     - s_pos = 1, s_neg = 0, v = x
+   * - -0.98
+     - 1.09
+     - 4000
+     - random
+     - (state runs into saturation)
+   * - -0.5
+     - 0.6
+     - 3000
+     - random
+     -
+   * - 0.75
+     - -0.4
+     - 1500
+     - random
+     -
+   * - -7.99
+     - 7.99
+     - 500
+     - random
+     -
+   * - 7.996
+     - -8
+     - 200
+     - 1
+     - c = +2047, s_pos = s_neg = 1 from sample 2
+   * - 7.996
+     - -8
+     - 200
+     - 0
+     - c = -2048, s_pos = s_neg = 0 from sample 2

@@ -23,7 +23,31 @@ CLK -> clock gate on VDDD (enable = not PD) -> comparator, flop and DAC window
 Each figure names the run that made it and whether it comes from the schematic or the
 model. None is from an extracted layout yet, because no block is drawn.
 
-RESULTS_TABLE
+The table below comes from `signoff run signoff/pacora.toml` on a clean clone of this
+repository (the CI run); every analog figure is from the schematic with estimated wire
+loads, the sndr row from the loop model with block terms from schematic runs at the same
+corner. The slow corner is ss, 1.08 V, -20 C and the fast corner ff, 1.32 V, 85 C.
+
+| row | limit | tt | slow | fast | source | status |
+|---|---|---|---|---|---|---|
+| f0 (MHz), -20/27/85 C | 235.2 to 244.8 | 239.80 / 239.86 / 240.20 | 240.26 / 239.87 / 239.66 | 240.21 / 239.76 / 240.65 | schematic | met |
+| ring_q, -20/27/85 C | at least 30 | 146 / 138 / 130 | 298 / 191 / 155 | 122 / 111 / 114 | schematic | met |
+| ring_decays, -20/27/85 C | at most 0.5 | 0.12 / 0.12 / 0.10 | 0.33 / 0.19 / 0.14 | 0.10 / 0.06 / 0.08 | schematic | met |
+| ring_yield, 40 samples | at least 0.95 | | 0.475 (-20 C), 0.625 (85 C) | | schematic | pending |
+| sndr (dB) | at least 46 | 33.7 | 35.4 | 33.9 | model | pending |
+| wakeup (us) | at most 1 | 0.94 | not settled | 0.88 | schematic | pending |
+| pd_current (uA) | at most 2 | 0.009 | 0.0003 | 0.55 | schematic | met |
+| active_power (mW) | at most 4.5 | 2.51 | | | schematic | met |
+| loop_tt, notch (dB) | at least 15 | 19.6 | -2.5 | 23.9 | schematic | loop_tt met, notch pending |
+| agree_tone (dB) | at most 1 | 0.20 | 5.8 | 0.25 | schematic and model | pending |
+| agree_noise (dB) | at most 3 | 0.12 | 13.3 | 1.18 | schematic and model | pending |
+| bias_startup (ns) | at most 500 | 105 | 127 | 98 | schematic | met |
+| cm_stability (%) | at most 30 | 1.1 | 1.5 | 1.2 | schematic | met |
+| logic_failures, cycles, reset | 0, at least 10000, 0 | 0, 12400, 0 | | | RTL | met |
+| setup_slack, hold_slack, route_violations | | | | | flow | pending |
+
+The CI run took 83 minutes on 8 cores, most of it in the three whole-loop benches (about 45 minutes
+each, one core each) and the 80 mismatch ring-downs.
 
 The full list of figures not yet met, with their reasons, is `signoff/pending`.
 
