@@ -19,7 +19,8 @@ TONE_HZ = 240.625e6
 RECORD_CLOCKS = 512
 
 
-def main():
+def run_loop():
+    """The loop bench at typical through signoff sim, and its bitstream."""
     result = subprocess.run(["signoff", "sim", "signoff/pacora.toml", "loop", "--corner", "tt",
                              "--out", str(OUT)], cwd=ROOT, text=True)
     if result.returncode != 0:
@@ -27,8 +28,10 @@ def main():
     found = sorted(OUT.glob("spec/loop/tt*/dout.txt"))
     if not found:
         sys.exit(f"no bitstream under {OUT}")
-    bits = np.loadtxt(found[0])[-RECORD_CLOCKS:]
+    return found[0]
 
+
+def plot(bits, path):
     measured = spectrum.spectrum(bits)
     frequency = measured.frequency
     density = 10 * np.log10(np.maximum(measured.density * measured.resolution, 1e-20))
@@ -37,11 +40,19 @@ def main():
     axis.axvline(spectrum.alias(TONE_HZ) / 1e6, color="grey", linewidth=0.5, linestyle=":")
     axis.set_xlabel("bitstream frequency (MHz); 80 MHz is the 240 MHz IF")
     axis.set_ylabel("power per bin (dBFS)")
-    axis.set_title(f"DOUT, {RECORD_CLOCKS} clocks, typical corner, schematic")
+    axis.set_title(f"DOUT, {bits.size} clocks, typical corner, schematic")
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
-    path = OUT / "spectrum_tt.png"
     figure.savefig(path)
+
+
+def main():
+    # a bitstream file may be given instead of a new run
+    source = Path(sys.argv[1]) if len(sys.argv) > 1 else run_loop()
+    bits = np.loadtxt(source)[-RECORD_CLOCKS:]
+    OUT.mkdir(parents=True, exist_ok=True)
+    path = OUT / "spectrum_tt.png"
+    plot(bits, path)
     print(f"notch_db = {spectrum.notch_db(bits, frequency=TONE_HZ):.2f}")
     print(f"wrote {path}")
 

@@ -108,7 +108,26 @@ in the logic chapter, and the loop model in the loop model chapter.
 The figures below are from the sign-off run named in each row. The typical
 corner is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V, 85 C.
 
-CHARACTERISTICS_TABLE
+The figures are taken from the CI run (``signoff run signoff/pacora.toml`` on a
+clean clone), schematic with estimated wire loads unless marked model.
+
+=======================  ===============  ===================  ===================  ===================
+figure                   limit            tt                   slow                 fast
+=======================  ===============  ===================  ===================  ===================
+f0, MHz (-20/27/85 C)    235.2 to 244.8   239.8/239.9/240.2    240.3/239.9/239.7    240.2/239.8/240.6
+ring-down Q              at least 30      146/138/130          298/191/155          122/111/114
+ring-down tail           at most 0.5      0.12/0.12/0.10       0.33/0.19/0.14       0.10/0.06/0.08
+ring yield, 40 samples   at least 0.95    not run              0.475/-/0.625        not run
+SNDR, dB (model)         at least 46      33.7                 35.4                 33.9
+wake-up, us              at most 1        0.94                 not settled          0.88
+power-down current, uA   at most 2        0.009                0.0003               0.55
+active power, mW         at most 4.5      2.51                 1.27                 4.52
+notch, dB                at least 15      19.6                 -2.5                 23.9
+tone against model, dB   at most 1        0.20                 5.8                  0.25
+noise against model, dB  at most 3        0.12                 13.3                 1.18
+bias start-up, ns        at most 500      105                  127                  98
+common-mode overshoot    at most 30%      1.1%                 1.5%                 1.2%
+=======================  ===============  ===================  ===================  ===================
 
 6. Known limits of this cut
 ===========================

@@ -202,3 +202,53 @@ The rail sources run in triode at ss, 1.08 V, -20 C (section 2). This is not
 fixed in this first cut. Longer NMOS (L = 0.5 um, 60 mV lower threshold) and
 wider inverters lower the rail, but the inverter's gm per gate capacitance
 then falls and the F range shrinks. It stays open in the pending list.
+
+4.12 Loop timing at the slow corner
+-----------------------------------
+
+At ss, 1.08 V, -20 C the whole loop does not convert: the DAC switches four
+times in some periods and its edges spread over 1.15 ns against the clock
+(``loop`` bench, CI run). CLKD lags CLK by about 0.6 ns there, the comparator
+needs 0.6 to 1.0 ns, and the mux another 0.25 ns, so x reaches the output flop
+after the falling edge that should capture it. The delay that keeps the DAC
+window behind the flop's output and the comparator's decision time share the
+same half period. Either the comparator must be faster at the slow corner, or
+the window must open on a separate, later edge than the one that clocks the
+comparator. This is open.
+
+4.13 Mismatch yield of the ring-down
+------------------------------------
+
+With codes fixed at the nominal trim, 19 of 40 samples at slow, -20 C and 25
+of 40 at 85 C ring down with Q >= 30 (``ringdown_mc``, CI run). The trim aims
+at an AC Q of 80, which the clocked ring-down reads as 150 to 300 at the slow
+corner, so mismatch in the neg-R units pushes many samples into oscillation.
+The Q target must be set on the clocked ring-down, with a margin taken from
+the mismatch spread, before the Q code is chosen. This is open.
+
+5. Results of the first CI run
+==============================
+
+The whole-loop figures from the CI run (``signoff run signoff/pacora.toml``,
+schematic) are listed below. The model figures use block terms from the same
+corner.
+
+==========================  ======  =======  ======
+figure                      tt      slow     fast
+==========================  ======  =======  ======
+notch_db                    19.55   -2.49    23.92
+wake_us                     0.94    none     0.88
+p_mw                        2.51    1.27     4.52
+agree_tone_db               0.20    5.81     0.25
+agree_noise_db              0.12    13.32    1.18
+DAC transitions per period  2       4        2
+DAC edge spread, ps         50      1150     50
+V_FS, mV                    95.5    69.5     136.5
+model sndr_db, worst tone   33.71   35.36    33.93
+model sndr_db, filter off   31.30   35.86    31.07
+==========================  ======  =======  ======
+
+The filter on (FN2 = F00h, FD2 = F80h) reads 2 to 3 dB above the filter off at
+tt and fast in the model with block terms, against less than 1 dB in the ideal
+loop. The transistor loop with the filter off at tt, in an earlier exploration
+run, gave DOUT equal to DX in every clock, as the bit table requires.

@@ -49,6 +49,11 @@ corner. The slow corner is ss, 1.08 V, -20 C and the fast corner ff, 1.32 V, 85 
 The CI run took 83 minutes on 8 cores, most of it in the three whole-loop benches (about 45 minutes
 each, one core each) and the 80 mismatch ring-downs.
 
+The bitstream spectrum of the typical corner below is the last 512 clocks of the CI
+run's loop bench (schematic), drawn by `python3 -m benches.spectrum FILE` from its `dout.txt`.
+
+![DOUT spectrum at the typical corner](doc/spectrum_tt.png)
+
 The full list of figures not yet met, with their reasons, is `signoff/pending`.
 
 ## Tools
