@@ -15,7 +15,7 @@ INP/INN -> gm_in -> N1 -> integrator -> N2 -> comparator (StrongARM + SR latch) 
                      |                                s+, s- (look-ahead filter) -> mux2 -> flop (CLK fall) -> v = DOUT
                      +---- IA on N1, IB on N2 <---- dac (half-period RZ, CLK low) <----------------------------+
 bias (constant-gm on rppd, start-up, PD) feeds gm_in, resonator and dac
-CLK -> clock gate on VDDD (enable = not PD) -> comparator, flop and DAC window
+CLK -> clock gate on VDDD (enable = not PD) -> flop, filter and DAC; the DAC's delayed clock CLKD clocks the comparator
 ```
 
 ## Results
