@@ -31,8 +31,8 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 # ------------------------------------------------------------------------------
 # Floorplan and placement
 # ------------------------------------------------------------------------------
-export CORE_UTILIZATION = 60
-export PLACE_DENSITY    = 0.75
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY    = 0.60
 export MAKE_TRACKS      = $(FILTER_FLOW)/make_tracks.tcl
 export FILL_CELLS       = sg13g2_fill_1 sg13g2_fill_2
 

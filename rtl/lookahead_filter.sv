@@ -101,10 +101,10 @@ module lookahead_filter #(
     // -------------------------------------------------------------------------
     // With y = c + x unsaturated the recursion is
     //   c(n+2) = x (fn2 - fd2) - floor(fd2 c(n) / 256)
-    // so x only selects an addend and the product sees c alone. The product
-    // is summed from multiples of fd2 picked by the Booth digits of c, and
-    // -floor(p / 256) = (255 - p) >>> 8 turns the floor into a shift. Where y
-    // or c itself saturates, c(n+2) is a constant of the words.
+    // so x enters only through an addend and the product sees c alone. The
+    // product is summed from multiples of fd2 picked by the Booth digits of
+    // c, and -floor(p / 256) = (255 - p) >>> 8 turns the floor into a shift.
+    // Where y or c itself saturates, c(n+2) is a constant of the words.
     logic [7:0][MULTIPLE-1:0] multiple;     // 1 to 8 times fd2
     logic signed [ACC-1:0]    addend_pos, addend_neg;
     logic signed [WIDTH-1:0]  c_top, c_bottom, c_max_neg, c_min_pos;
