@@ -75,9 +75,17 @@ crossed: cosim
 # The kit's PCells load only in the EDA Python, so gdstk goes there too
 PYTHON_EXE ?= python3
 
-layout:
+.PHONY: layout-gds
+layout-gds:
 	$(PYTHON_EXE) -m pip install --quiet --disable-pip-version-check gdstk
-	$(PYTHON_EXE) -m layout.resonator --png build/layout/resonator_fbank.png
+	$(PYTHON_EXE) -m layout.resonator --png build/layout/resonator.png
+
+# The benches simulate Magic's extraction with parallel fingers and units merged
+layout: layout-gds
+	$(SIGNOFF) extract signoff/resonator.toml resonator -D extracted= --to build/layout/magic --out build/layout/extract
+	$(PYTHON) -m layout.merge build/layout/magic/resonator.spice build/layout/resonator.spice
+
+signoff: layout
 
 clean:
 	rm -rf build

@@ -14,15 +14,15 @@ VSP   srcp 0 0
 VSN   srcn 0 0
 VF0   f0   0 0
 VF1   f1   0 0
-VF2   f2   0 0
+VF2   f2   0 {vdd}
 VF3   f3   0 0
-VF4   f4   0 0
+VF4   f4   0 {vdd}
 VF5   f5   0 {vdd}
 VF6   f6   0 {vdd}
 VF7   f7   0 0
-VQ0   q0   0 {vdd}
+VQ0   q0   0 0
 VQ1   q1   0 {vdd}
-VQ2   q2   0 0
+VQ2   q2   0 {vdd}
 VQ3   q3   0 {vdd}
 VQ4   q4   0 0
 XDUT  vdd 0 pd ckc ckd v srcp srcn n1p n1n n2p n2n f0 f1 f2 f3 f4 f5 f6 f7 q0 q1 q2 q3 q4

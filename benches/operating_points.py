@@ -1,33 +1,79 @@
 # ==============================================================================
 # operating_points.py : Gm-cell operating points and source compliance
 # ==============================================================================
+import re
+
 from model import spice, trim
 
+# label, schematic path, kind, and in the resonator the gate and the pair of
+# channel nets that pick the device out of a flat extraction
 DEVICES = [
-    ("integrator A rail source", "xres.xa.xms", "pmos"),
-    ("integrator A main NMOS", "xres.xa.xmn1", "nmos"),
-    ("integrator A main PMOS", "xres.xa.xmp1", "pmos"),
-    ("integrator A diode NMOS", "xres.xa.xmn3", "nmos"),
-    ("integrator A diode PMOS", "xres.xa.xmp3", "pmos"),
-    ("integrator A cross NMOS", "xres.xa.xmn4", "nmos"),
-    ("integrator A cross PMOS", "xres.xa.xmp4", "pmos"),
-    ("integrator B rail source", "xres.xb.xms", "pmos"),
-    ("integrator B main NMOS", "xres.xb.xmn1", "nmos"),
-    ("integrator B main PMOS", "xres.xb.xmp1", "pmos"),
-    ("gm_in rail source", "xgm.xms", "pmos"),
-    ("gm_in NMOS", "xgm.xmn1", "nmos"),
-    ("gm_in PMOS", "xgm.xmp1", "pmos"),
+    ("integrator A rail source", "xres.xa.xms",  "pmos", ("VBP", {"VDD", "RAILA"})),
+    ("integrator A main NMOS",   "xres.xa.xmn1", "nmos", ("N1N", {"N2P", "VSS"})),
+    ("integrator A main PMOS",   "xres.xa.xmp1", "pmos", ("N1N", {"N2P", "RAILA"})),
+    ("integrator A diode NMOS",  "xres.xa.xmn3", "nmos", ("N2P", {"N2P", "VSS"})),
+    ("integrator A diode PMOS",  "xres.xa.xmp3", "pmos", ("N2P", {"N2P", "RAILA"})),
+    ("integrator A cross NMOS",  "xres.xa.xmn4", "nmos", ("N2P", {"N2N", "VSS"})),
+    ("integrator A cross PMOS",  "xres.xa.xmp4", "pmos", ("N2P", {"N2N", "RAILA"})),
+    ("integrator B rail source", "xres.xb.xms",  "pmos", ("VBP", {"VDD", "RAILB"})),
+    ("integrator B main NMOS",   "xres.xb.xmn1", "nmos", ("N2P", {"N1P", "VSS"})),
+    ("integrator B main PMOS",   "xres.xb.xmp1", "pmos", ("N2P", {"N1P", "RAILB"})),
+    ("gm_in rail source",        "xgm.xms",      "pmos", None),
+    ("gm_in NMOS",               "xgm.xmn1",     "nmos", None),
+    ("gm_in PMOS",               "xgm.xmp1",     "pmos", None),
 ]
 SOURCES = ("integrator A rail source", "integrator B rail source", "gm_in rail source")
 FIELDS = ("ids", "vgs", "vds", "vdss", "vth")
+
 
 def vector(path, kind, field):
     return f"@n.xdut.{path}.nsg13_lv_{kind}[{field}]"
 
 
+# ------------------------------------------------------------------------------
+# Device paths
+# ------------------------------------------------------------------------------
+def resonator_body(cells):
+    found = re.search(r"(?ims)^\.subckt\s+resonator\s[^\n]*\n(.*?)^\.ends", re.sub(r"\n\+", " ", cells))
+    if not found:
+        raise ValueError("the bench netlist holds no resonator")
+    return found[1]
+
+
+def device_paths(cells):
+    """Instance path of each device, by name in the schematic and by terminals in a flat extraction."""
+    body = resonator_body(cells)
+    if re.search(r"(?im)^x\S*\s.*\bresonator_integrator\b", body):
+        return {label: path for label, path, _, _ in DEVICES}
+
+    devices = []
+    for line in body.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0].upper().startswith("X") and words[5].startswith("sg13_lv_"):
+            drain, gate, source = (word.upper() for word in words[1:4])
+            devices.append((words[0].lower(), words[5][len("sg13_lv_"):], gate, {drain, source}))
+
+    paths = {}
+    for label, path, kind, terminals in DEVICES:
+        if terminals is None:
+            paths[label] = path
+            continue
+        gate, channel = terminals
+        matches = [name for name, model, pin, pair in devices if model == kind and pin == gate and pair == channel]
+        if len(matches) != 1:
+            raise ValueError(f"{label}: {len(matches)} devices of the extraction match its terminals")
+        paths[label] = f"xres.{matches[0]}"
+    return paths
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
 def main():
     corner = spice.Corner.from_environment()
-    prints = "\n".join(f"print {vector(path, kind, field)}" for _, path, kind in DEVICES for field in FIELDS)
+    paths = device_paths(corner.netlist.read_text())
+    prints = "\n".join(f"print {vector(paths[label], kind, field)}"
+                       for label, _, kind, _ in DEVICES for field in FIELDS)
     deck = trim.static_deck(corner, 128, 16, "op\n" + prints)
     log = spice.run(deck, corner.directory, "operating_points", header=corner.header, netlist=corner.netlist)
 
@@ -37,9 +83,9 @@ def main():
             name, value = line.split("=")
             values[name.strip()] = float(value)
     rows = []
-    for label, path, kind in DEVICES:
+    for label, _, kind, _ in DEVICES:
         try:
-            rows.append([label] + [abs(values[vector(path, kind, field)]) for field in FIELDS])
+            rows.append([label] + [abs(values[vector(paths[label], kind, field)]) for field in FIELDS])
         except KeyError as error:
             raise spice.SimulationError(f"operating point lacks {error}") from None
 

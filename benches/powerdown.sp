@@ -1,7 +1,7 @@
 * powerdown : whole circuit in power-down with CLK running
 * ==============================================================================
-* VDDA current is averaged over the last 200 ns of a transient, once with CLK
-* at 320 MHz and once, shorter, with CLK stopped, so that anything on VDDA that
+* VDDA current is averaged over the last 200 ns of a 0.5 us transient, once
+* with CLK at 320 MHz and once with CLK stopped, so that anything on VDDA that
 * toggles in power-down shows as a difference. At the fast corner the current
 * is within 0.01% of its final value 0.3 us after the start.
 .include $ROOT/netlist/pacora.spice
@@ -26,8 +26,8 @@ CDX   dx   0 5f
 .control
 set num_threads=1
 save i(vdda)
-tran 100p 0.8u 0 100p
-meas tran i_running avg i(vdda) from=0.6u to=0.8u
+tran 100p 0.5u 0 100p
+meas tran i_running avg i(vdda) from=0.3u to=0.5u
 let i_ua = -1e6 * i_running
 print i_ua
 

@@ -8,8 +8,9 @@ TAIL_MAX = 0.5
 
 # The sample's ring is fitted as damped modes over one kicked run, so the
 # ring_decays window (cycles 5 to 100) is judged from the least damped mode
-# without a second, unkicked run. 60 cycles fix Q to about 1% in the trim state.
-CYCLES = 60
+# without a second, unkicked run. 30 cycles give the same Q within 0.1% as
+# 100 cycles in the trim state at slow.
+CYCLES = 30
 
 
 def main():

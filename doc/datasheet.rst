@@ -15,9 +15,9 @@ computes its next output bit for both comparator decisions before the clock
 edge, and a kit mux2 picks one, so the loop pays one mux delay between the
 comparator and the DAC.
 
-The macro is in its second cut. Every figure in this datasheet comes from the
-schematic with estimated wire loads, or from the loop model where marked. Only
-the resonator's F capacitor bank is drawn so far, outside the sign-off run.
+The macro is in its third cut. The resonator is drawn, and every figure in
+this datasheet comes from its merged extraction with the other blocks as
+schematics with estimated wire loads, or from the loop model where marked.
 
 2. Pins
 =======
@@ -96,7 +96,7 @@ under ``netlist/``.
 block       design                                                  current
 ==========  ======================================================  ==========
 bias        constant-gm on rppd, output drivers, start-up, PD       120 uA
-gm_in       Nauta transconductor on a 50 uA rail, AC-coupled        50 uA
+gm_in       Nauta transconductor on a 30 uA rail, AC-coupled        30 uA
 resonator   two Nauta integrators on 1 mA rails, 8-bit F, 5-bit Q   2 mA
 comparator  PMOS-input StrongARM and NAND SR latch                  dynamic
 dac         return-to-zero push-pull cells, IA 20 uA and IB 48 uA   140 uA

@@ -41,33 +41,33 @@ mismatch yield row (section 4).
 
 The table below lists the Gm-cell devices of the loaded resonator at ss,
 1.08 V, -20 C, with F = 128 and Q = 16, from the ``operating_points`` bench
-(``signoff sim signoff/pacora.toml operating_points --corner slow``, schematic).
+(``signoff sim signoff/pacora.toml operating_points --corner slow``, schematic)
+on the present resonator and gm_in.
 
 ========================  ======  ======  ======  ========  ======
 device                    ID uA   VGS V   VDS V   VDSAT V   VTH V
 ========================  ======  ======  ======  ========  ======
-integrator A rail source   522.0   0.506   0.104     0.122   0.432
-integrator A main NMOS      84.3   0.466   0.466     0.114   0.417
-integrator A main PMOS      85.0   0.509   0.510     0.118   0.453
-integrator A diode NMOS     84.2   0.466   0.466     0.114   0.417
-integrator A diode PMOS     85.1   0.510   0.510     0.118   0.453
-integrator A cross NMOS     92.4   0.466   0.466     0.114   0.416
-integrator A cross PMOS     90.9   0.510   0.510     0.118   0.452
-integrator B rail source   522.0   0.506   0.104     0.122   0.432
-integrator B main NMOS      84.2   0.466   0.466     0.114   0.417
-integrator B main PMOS      85.1   0.510   0.510     0.118   0.453
-gm_in rail source           23.3   0.506   0.070     0.122   0.432
-gm_in NMOS                  14.0   0.474   0.466     0.140   0.361
-gm_in PMOS                  10.3   0.536   0.543     0.136   0.431
+integrator A rail source   574.7   0.507   0.179     0.122   0.432
+integrator A main NMOS      96.4   0.407   0.405     0.113   0.357
+integrator A main PMOS      91.3   0.493   0.496     0.112   0.452
+integrator A diode NMOS     92.3   0.405   0.405     0.112   0.357
+integrator A diode PMOS     95.7   0.496   0.496     0.113   0.452
+integrator A cross NMOS     98.7   0.405   0.405     0.112   0.357
+integrator A cross PMOS    100.3   0.496   0.496     0.113   0.452
+integrator B rail source   574.4   0.507   0.179     0.122   0.432
+integrator B main NMOS      92.5   0.405   0.407     0.112   0.357
+integrator B main PMOS      97.2   0.496   0.494     0.113   0.453
+gm_in rail source           17.3   0.507   0.190     0.122   0.432
+gm_in NMOS                   9.4   0.410   0.407     0.112   0.361
+gm_in PMOS                   7.7   0.480   0.482     0.111   0.431
 ========================  ======  ======  ======  ========  ======
 
-The inverters need the sum of an NMOS and a PMOS gate voltage near threshold,
-0.97 V at this corner, so the rail sources are left with about 0.1 V and run
-in triode. The bias current then no longer sets gm, and the cell current falls
-from its design value. The resonator still trims to 240 MHz here because the F
-range is wide, but the plan's rule (every source 50 mV inside compliance) is
-not met. It is kept as a goal of the configuration and stands in the pending
-list.
+The inverters need the sum of an NMOS and a PMOS gate voltage, 0.90 V here,
+and the rail source keeps 57 mV above its saturation voltage. In the first cut
+the inverters ran at 3.6 uA/um with L = 0.25 um and needed 0.97 V, so the rail
+sources were left with 0.10 V and ran in triode (margin -53 mV). The NMOS now
+runs at 2 uA/um with L = 0.5 um, whose threshold is 60 mV lower, and the PMOS
+at 0.8 uA/um (section 7.1).
 
 3. Trim over corners
 ====================
@@ -603,3 +603,233 @@ to 2.3%, IB/IA is 2.383 to 2.392 and the power-down current is at most
 at ff 1.08 V 85 C (-26.6 mV), as it does at the slow corner, so the headroom
 fix of the resonator must hold at low supply and high temperature too. The
 passive-crossed corners, the ring-downs and the loop were not run.
+
+7. Third circuit
+================
+
+This section covers the headroom of the Gm cells, the F range on the drawn
+resonator, a fourth attempt at Q against mismatch, the resonator layout, more
+filter words, the run time of the benches and the crossed corners. Sections 3
+to 6 describe earlier cuts. Figures name their command and are from the
+schematic unless marked model or extracted.
+
+7.1 Headroom
+------------
+
+The integrator NMOS went from 24u/0.25u to 48u/0.5u (ng = 16) and the PMOS
+from 80u/0.25u to 120u/0.25u (ng = 24), with the diode and cross inverters
+alike. The cross excess over the diode pair fell from 7% to 5%, because the
+longer NMOS loses less at the node and 7% left a growing pole. gm_in runs on
+three bias units instead of five with twice the device width, which keeps its
+gm within 5% of the first cut, and its gate-bias resistors fell from 52 to
+26 kohm so that the gate bias settles inside the wake-up time. The Q unit's
+head and foot sources went from L = 5.3 um to 4 um (about 1 uA a weight),
+because the node loss spreads about 0.08 in 1/Q over the corners and the
+Q code could not reach an AC Q of 80 at fast, 85 C. The margin of the worst
+rail source (``operating_points`` bench) is listed below.
+
+==============================  =========  ========
+corner                          first cut  present
+==============================  =========  ========
+ss, 1.08 V, -20 C (slow)        -53.3 mV   56.4 mV
+ss, 1.08 V, 85 C                -94.3 mV   58.0 mV
+ff, 1.08 V, 85 C                -26.6 mV   177.0 mV
+tt                              60.9 mV    229.7 mV
+ff, 1.32 V, 85 C (fast)         170.2 mV   396.4 mV
+==============================  =========  ========
+
+f0 still moves 1.52 MHz per 10 mV of VDDA at slow, -20 C and 0.81 MHz at tt,
+against a budget of 0.1 MHz, because the output resistance of the L = 0.5 um
+rail source sets it even with margin. The .noise estimate at N2 is
+82.2 nV/sqrt(Hz) at slow against 76.8 nV/sqrt(Hz) in the first cut.
+
+7.2 F range on the drawn resonator
+----------------------------------
+
+The drawn wiring adds about 400 fF to each node, so the four fixed node
+capacitors went from 16 um to 5 um squares (380 fF to 37 fF). On the
+extraction the trim then sets F = 32 at slow, -20 C and F = 212 at fast,
+85 C (``signoff sim signoff/pacora.toml resonator``), which leaves 32 and 43
+codes at the two ends. One code moves f0 by 0.3% to 0.4% at these points,
+and the f0 spread over mismatch samples at slow is 1.2% (-20 C) and 0.8%
+(85 C), so the ends keep more than three sigma.
+
+7.3 Q against mismatch, fourth attempt
+--------------------------------------
+
+The wider inverters bring sigma(1/Q) at slow with the codes fixed from 0.017
+to 0.0077 at -20 C and 0.0061 at 85 C (20 fixed seeds, AC pole fit of the
+loaded resonator, a study script run outside the sign-off configuration). The
+diode and cross inverters still carry it, because their conductances are as
+large as the main gm and cancel each other. The attempts on that cancellation
+are listed below.
+
+=====================================  ==========================================
+attempt                                result
+=====================================  ==========================================
+diode inverters replaced by CM         common-mode overshoot 61%, 50% and 194%;
+inverters driven from an rppd and MIM  the averaging capacitors must be far larger
+average of the outputs                 than the inverters' gate capacitance
+diode and cross at L = 2 um / 1 um     common mode latched at fast, 85 C (0.09 V)
+diode and cross at L = 1.5 um or       latched the same way
+narrower
+diode and cross NMOS 34u/1u, PMOS      sigma(1/Q) 0.0035 (-20 C) and 0.0021
+84u/0.5u (55% of the main gm), 3%      (85 C); common-mode steps of 31 to 77 mV
+cross excess, 65 rail units            against 4 to 11 mV; not taken
+=====================================  ==========================================
+
+In the last attempt the diode group gives 0.0015 and the cross group 0.0014
+of sigma(1/Q) at -20 C, the main inverters 0.0002 and the Q units 0.0001
+(12 seeds, one group at a time). Its margin is 68 mV at slow, and it would
+draw 35% less rail current. It misses the budget by 2.7 times and moves the
+common mode by up to 77 mV on the cm_kick step, so the design keeps the
+diode and cross inverters at full size.
+
+7.4 Drawn resonator
+-------------------
+
+``layout/resonator.py`` draws the whole resonator from the sizes in its
+netlist. Each integrator is a stack of finger rows with every net on a
+Metal2 strap down to a Metal3 trunk, and the main, diode and cross pairs are
+interdigitated ABBA, as are the neg-R pairs of the Q bits. Integrator B is the
+mirror of A. The F array is one common-centroid grid of unit cap_cmim with one
+switch per unit and a dummy ring, and every block meets on a Metal4 bus with
+the ports labelled on Metal4. The script also writes a units view of the
+netlist, in which each F bit is a unit subcircuit instanced with m, and LVS
+compares the drawing with it. ngspice keeps a unit's switch node as one node
+under an instance m, so the units view simulates exactly as the netlist
+(f0 240.28, 240.18 and 240.24 MHz at tt on both).
+
+Magic writes every finger and unit as a device, 3,208 in all with 1,909
+transistors, which made the ``resonator`` bench take 119 s against 9 s on
+the schematic. ``layout/merge.py`` folds parallel fingers into one device and
+each bit's units into one instance with m, leaving 111 transistors as in the
+schematic, and signoff checks the merged netlist against the units view and
+Magic's capacitance. The merged and unmerged extractions gave f0 within 0.13%
+at one code.
+
+Spacing the signal straps and trunks, cutting straps at their last strip,
+separating the node bus tracks by bias tracks and folding the rows at 18 um
+brought the N1P node to 444 fF with 98 fF to N1N, and N2P to 380 fF with
+75 fF to N2N (from 691/269 fF and 537/187 fF). ``signoff run
+signoff/resonator.toml`` passes the kit's KLayout DRC with no error and LVS,
+reports resonator.area_um2 = 111,050 um2, and catches the planted fault (the
+plate vias of the last F column left out) in LVS. Its f0 row runs on the
+extraction with the loads as schematics, so signoff judges it on the
+schematic and it stands in the pending list. The models configuration now
+simulates the merged extraction in every bench. A ring-down at tt, 27 C
+took 334 s on the extraction against 292 s on the schematic, with Q 51.2
+against 52.5.
+
+7.5 Product filter words, further attempts
+------------------------------------------
+
+The ideal-loop search was rerun at the in-loop Q of the three corners (37 to
+70) for damped settings (fd2 below one) in which v differs from x in more
+than 1% of clocks (``python3 -m model.study``, table of active settings with
+damped poles). The ranking of the ideal loop did not carry over to the block
+terms, so the settings were chosen with the model's block terms at tt, slow
+and fast. Every active setting costs SNDR, and activity raises the noise
+within 20 MHz of the band. The three settings run on the transistor loop at
+slow are listed below with the filter off on the same netlists.
+
+==============  ========  ==========  ===========  ========  ===========
+words           notch dB  tone agree  noise agree  wake us   v != x
+==============  ========  ==========  ===========  ========  ===========
+05Ah, 0DAh      21.88     1.198       6.559        1.206     7.5% (11.2)
+073h, 0DAh      20.71     0.642       3.22         1.047     4.7% (7.6)
+off             22.99     0.92        1.008        0.925
+073h, 0CDh      26.59     1.094       5.71         1.144     1.5% (4.0)
+off             21.85     1.052       0.96         1.134
+==============  ========  ==========  ===========  ========  ===========
+
+The last column gives the share on the transistors and, in parentheses, in
+the model. In each run the model flips x 1.5 to 2.6 times as often as the
+transistors. With the filter off the transistor bitstream holds 5 to 8 dB less
+noise than the model 20 to 40 MHz above 240 MHz, which the 20 MHz agreement
+window does not see, and the filter turns that part of x into flips. Moving
+the model's DAC window 200 to 300 ps earlier brings the noise within 1 dB, so
+the window's reference to the GCLK mid-rail crossing is the likely cause. The
+product words stay F00h and F80h.
+
+7.6 Run time
+------------
+
+The ring benches capped ngspice's step at 20 ps so that the kicked and
+unkicked runs shared one grid. At 40 ps both runs still take the same steps,
+and at slow, -20 C the ring-down gave Q 63.76 against 64.00 and a tail of
+0.0092 against 0.0094, in 81 s against 125 s. Without a cap, ngspice's own
+steps lowered f0 by up to 1.8 MHz and Q by up to 14%. The mismatch samples fit
+their modes over 30 cycles instead of 60, which gave the same Q within 0.1% as
+100 cycles. The power-down bench settles in 0.3 us, so its running-clock
+transient was cut from 0.8 to 0.5 us (0.592 uA at fast in 102 s against
+0.589 uA in 202 s). The loop bench releases power-down at 0.1 us instead of
+0.3 us, because the operating point already holds the power-down state, and
+starts its 512-clock record 1 us after release instead of 0.45 us, so that
+the record holds only settled clocks whenever the wake-up row is met. At slow
+the wake-up is near 1 us, and the shorter settling left the start-up in the
+record and the agreement rows at the edge of their limits.
+
+7.7 Design failures
+-------------------
+
+Each failure met in this work is listed below with its cause and fix.
+
+================================  ==========================================  ==========================================
+failure                           cause                                       fix
+================================  ==========================================  ==========================================
+rail sources in triode at low     inverters at 3.6 uA/um (L 0.25) and gm_in   NMOS 48u/0.5u, PMOS 120u/0.25u, gm_in on
+supply                            at 6 uA/um needed 0.98 V of VGS + VSG       three units at twice the width
+growing pole after widening       the L 0.5 NMOS cut the node loss, so a 7%   5% cross excess
+                                  cross excess over-cancelled
+odd finger count moved Q          the kit sizes source and drain areas        cross inverters keep the main finger
+                                  differently for odd and even ng             count and set the excess by width
+Q code short of AC Q 80 at fast,  node loss spreads 0.08 in 1/Q over the      Q unit sources at L 4 um
+85 C                              corners, as much as the code range
+wider gm_in cut full scale        4 times the width on five units raised gm   three units at twice the width
+                                  1.67 times (V_FS 75 to 48 mV at slow)
+wake-up 1.12 us at slow           gm_in gate bias settling through 52 kohm    26 kohm bias resistors
+                                  and its replica
+CM inverters rang                 averaging capacitors near the inverters'    not taken (section 7.3)
+                                  gate capacitance
+long diode and cross latched      common-mode loop gain above one at fast,    not taken (section 7.3)
+                                  85 C
+F bit node on a bus               a shared switch node per bit carried up to  one switch per unit, LVS against a units
+                                  620 fF of wiring, so off bits stayed on     view, units folded after extraction
+extraction took 119 s a bench     Magic writes every finger and unit as a     parallel fingers and units merged
+                                  device (1,909 transistors)                  (111 transistors)
+LVS shorts VSS-N2P, VDD-F4        bank spines crossed the trunks under the    bank shifted until no riser overlaps
+                                  bus                                         another net
+LU.a in PMOS rows                 32-finger rows put p+ active more than      rows folded at 18 um
+                                  20 um from their n-tie
+Gat.d, V3.b, TV2.c/d              strips of the 0.15 um finger near the       0.07 um strip spacing, riser clash check
+                                  gate, same-net vias 0.2 um apart, small     on one net too, larger pads
+                                  TopVia2 pads
+20,704 off-grid contacts          contact pitch and mirrored origins off the  every shape and placement on 5 nm
+                                  5 nm grid
+node pair coupling 269/187 fF     signal trunks, straps and bus tracks side   spacing, straps cut short, tracks
+                                  by side                                     interleaved
+merge dropped the subckt header   the unit folding skipped every line of the  only capacitor and switch lines skipped
+                                  unit                                        
+f0 at slow, -20 C, 231 MHz on     about 400 fF of wiring on each node         fixed node capacitors 16 um to 5 um
+the extraction
+loop refused a crossed corner     no filter clock-to-output figure for it     the figure of the corner of its process
+agreement at slow at its limit    the record started 0.45 us after release,   record 1 us after release
+                                  inside a wake-up of about 1 us
+filter words flipped x in the     the model's window dated from the GCLK      not fixed (section 7.5)
+model more often                  mid-rail crossing
+================================  ==========================================  ==========================================
+
+7.8 Attempts on the rows still unmet
+------------------------------------
+
+The attempts on each binding row still unmet, after those of section 6.11,
+are listed below.
+
+==========  ================================================  ======================================
+row         attempt                                           figure
+==========  ================================================  ======================================
+sndr        wider, longer inverters, lower Q unit L           34.4 dB at slow (model, in-loop Q 61)
+ring_yield  wider, longer inverters (in the design)           sigma(1/Q) 0.0077 and 0.0061
+ring_yield  smaller diode and cross inverters (section 7.3)   sigma(1/Q) 0.0035 and 0.0021, not taken
+==========  ================================================  ======================================

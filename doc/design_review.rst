@@ -169,9 +169,11 @@ below.
      - sigma(1/Q) = 0.0153 at slow with fixed codes, mostly from the diode
        and cross inverters, and one Q LSB is 0.0037 in 1/Q.
      - high
-     - Not fixed. A resonator with a common-mode loop in place of the diode
-       and cross inverters reached 0.0057 and a 0.0006 LSB but failed the
-       common-mode kick, so it is not in the design.
+     - Not fixed. Wider, longer inverters bring it to 0.0077 at -20 C and
+       0.0061 at 85 C. A common-mode loop in place of the diode and cross
+       inverters reached 0.0057 but failed the common-mode kick, and
+       smaller diode and cross inverters reached 0.0035 with common-mode
+       steps of up to 77 mV; neither is in the design.
      - ring_yield row; sigma(1/Q) by device group in the design notes.
    * - R6
      - The model's window comes from an ideal pulse into the flop, so it
@@ -184,8 +186,10 @@ below.
      - FN2 = F00h and FD2 = F80h leave v = x in exact arithmetic.
      - medium
      - Not fixed. The active setting found at Q 160 (066h, 100h) put the
-       filter's poles on fs/4 and overloaded the model at slow, so the words
-       stay F00h and F80h.
+       filter's poles on fs/4 and overloaded the model at slow. Three damped
+       settings chosen with the block terms missed the noise agreement at
+       slow by 3.2 to 6.6 dB, because the model flips x more often than the
+       transistors. The words stay F00h and F80h.
      - Model test counting v != x in floating point, a listed miss.
    * - R8
      - 512-clock agreement rows cannot see an in-band error of 15 to 20 dB.
@@ -202,8 +206,10 @@ below.
    * - R10
      - Rail sources in triode at slow make f0 follow VDDA.
      - medium
-     - Not fixed in the first-cut resonator, which stays in the design
-       (-51 mV); the resonator attempt kept 73 mV.
+     - Fixed. Inverters at lower current density with L = 0.5 um NMOS and
+       gm_in on three wider units keep 56 mV at slow and 58 mV at ss,
+       1.08 V, 85 C. f0 still moves 1.5 MHz per 10 mV of VDDA at slow,
+       set by the rail source's output resistance.
      - source_margin row.
    * - R11
      - The second circuit fault has no passing row to flip.
@@ -214,8 +220,9 @@ below.
    * - R12
      - CI takes about 240 core-minutes.
      - medium
-     - Shorter power-down runs, a single kicked run for each mismatch
-       sample.
+     - Shorter power-down runs, a single kicked run of 30 cycles for each
+       mismatch sample, and a 40 ps step in the ring benches. The run stays
+       over 150 core-minutes and is listed as pending.
      - CI wall time and core-minutes in the README.
    * - R13
      - No wire load on several nets, tt bridge delays at every corner, no
@@ -232,8 +239,9 @@ below.
      - Bias mismatch spreads f0 by 3.7%, beyond the F range at fast and hot.
      - medium
      - Bias core with 194 mV across its resistor and larger devices; the
-       unit-current spread at slow fell from 7.3% to 1.5%. The fast, hot
-       corner still trims at the top F code.
+       unit-current spread at slow fell from 7.3% to 1.5%. On the drawn
+       resonator the trim sets F = 32 at slow, -20 C and F = 212 at fast,
+       85 C, more than three sigma of the f0 spread from either end.
      - bias_spread row; f0 of each sample printed beside ring_yield.
    * - R16
      - The clocked comparator's kickback sustains a limit cycle of 3.6 mV
@@ -281,12 +289,13 @@ below.
      - Q 200 with sigma(1/Q) 0.0013 leaves only 2 sigma to Q 430.
      - medium
      - Q 160 target with the code rounded toward more damping belongs to the
-       resonator that is not built yet; the first cut still trims to an AC
-       Q of 80.
+       resonator that is not built yet; the present resonator still trims
+       to an AC Q of 80.
      - ring_yield row.
    * - CR5
      - A switching-state trim in every bench breaks the CI budget.
      - medium
      - AC search in every bench, and the switching state only in the
-       ring-downs.
+       ring-downs and the model's in-loop ring, which confirm the codes
+       with one transient each.
      - CI wall time and core-minutes.

@@ -13,7 +13,10 @@ EDGE = 40e-12
 SETTLE = 40e-9            # toggling pattern settles before the kick
 KICK = 20e-6              # A for 1 ns into N2, a ring of a few tens of mV inside the loop's swing
 KICK_WIDTH = 1e-9
-STEP = 20e-12             # uniform grid of both records, so they subtract point by point
+# Both records share one uniform grid, so they subtract point by point. The
+# step also caps ngspice's own step: 40 ps reads Q within 0.5% of a 20 ps run
+# at slow, in two thirds of the time.
+STEP = 40e-12
 
 FIRST_CYCLE = 5           # reference envelope, cycles after the kick
 SPAN_CYCLES = 95          # the tail ratio spans cycles 5 to 100

@@ -11,6 +11,7 @@ import numpy as np
 
 from model import filter as lookahead
 from model import loop, ntf, spectrum
+from model.agreement import PRODUCT_FILTER
 from model.ntf import CLOCK_HZ
 
 CLOCKS = 2 ** 16
@@ -29,6 +30,10 @@ FD2_GRID = np.round(np.arange(-0.5, 1.31, 0.1), 2)
 SHORTLIST = 5
 WORDS = ((10, 8), (12, 8), (14, 8), (14, 10), (None, 8))
 PAPER_SETTINGS = ((0.95, 1.09), (-0.98, 1.09))
+DAMPED_QUALITIES = (37.0, 49.0, 64.0)                      # in-loop Q range over the corners
+DAMPED_FN2 = np.round(np.arange(0.0, 0.81, 0.05), 2)
+DAMPED_FD2 = np.round(np.arange(0.5, 0.851, 0.05), 2)
+ACTIVE_SHARE = 0.01
 DIVERGED = 1e6
 LOST_TONE = -40.0
 
@@ -45,6 +50,16 @@ class Score:
     max_c: float
     max_y: float
     saturations: int
+    active: float = 0.0
+
+
+def active_share(dout, dx):
+    """Share of clocks in which the filter's output v differs from the comparator's x."""
+    dout = np.asarray(dout)
+    dx = np.asarray(dx)
+    if dout.ndim != 1 or dout.shape != dx.shape or dout.size == 0:
+        raise ValueError("v and x must be one-dimensional records of the same, non-zero length")
+    return np.count_nonzero(dout != dx) / dout.size
 
 
 def tone_frequency(clocks, offset):
@@ -59,6 +74,7 @@ def sndr_figure(design, setting=loop.Filter(), impairments=loop.Impairments(), c
     dout, dx, tones = [], [], []
     max_c = max_y = 0.0
     saturations = 0
+    active = []
     for offset in offsets:
         frequency = tone_frequency(clocks, offset)
         record = loop.simulate(design, clocks, amplitude, frequency, lookahead_filter=setting,
@@ -69,8 +85,9 @@ def sndr_figure(design, setting=loop.Filter(), impairments=loop.Impairments(), c
         max_c = max(max_c, record.max_c)
         max_y = max(max_y, record.max_y)
         saturations = max(saturations, record.saturations)
+        active.append(active_share(record.dout, record.dx))
     return Score(float(np.mean(dout)), float(np.min(dout)), float(np.mean(dx)),
-                 float(np.mean(tones)), max_c, max_y, saturations)
+                 float(np.mean(tones)), max_c, max_y, saturations, float(np.min(active)))
 
 
 def product(fn2, fd2):
@@ -92,6 +109,42 @@ def search(design):
             score = sndr_figure(design, setting, clocks=SEARCH_CLOCKS, offsets=SEARCH_OFFSETS)
             ranked.append((score.worst, score.mean, float(fn2), float(fd2)))
     ranked.sort(reverse=True)
+    return ranked
+
+
+def worst_cost(off, on):
+    """Largest drop of the worst tone against the filter off over paired scores (dB)."""
+    off, on = list(off), list(on)
+    if not off or len(off) != len(on):
+        raise ValueError("the filter-off and filter-on scores must pair up")
+    costs = [first.worst - second.worst for first, second in zip(off, on)]
+    if not all(math.isfinite(cost) for cost in costs):
+        raise ValueError(f"costs {costs} hold a non-finite value")
+    return max(costs)
+
+
+def damped_search(designs, fn2_grid=DAMPED_FN2, fd2_grid=DAMPED_FD2, share=ACTIVE_SHARE):
+    """Active settings with damped poles, ranked by their worst-tone cost against the filter off.
+
+    A setting is active when v differs from x in more than `share` of clocks
+    on every search tone of every design with the filter in floating point, so
+    that the rounding of the 12-bit words plays no part.
+    """
+    if any(not abs(fd2) < 1.0 for fd2 in fd2_grid):
+        raise ValueError("fd2 of 1 or more leaves the filter's poles undamped")
+    off = [sndr_figure(design, clocks=SEARCH_CLOCKS, offsets=SEARCH_OFFSETS) for design in designs]
+    ranked = []
+    for fd2 in fd2_grid:
+        for fn2 in fn2_grid:
+            exact = loop.Filter(float(fn2), float(fd2))
+            active = min(sndr_figure(design, exact, clocks=SEARCH_CLOCKS, offsets=SEARCH_OFFSETS).active
+                         for design in designs)
+            if active <= share:
+                continue
+            on = [sndr_figure(design, product(fn2, fd2), clocks=SEARCH_CLOCKS, offsets=SEARCH_OFFSETS)
+                  for design in designs]
+            ranked.append((worst_cost(off, on), float(fn2), float(fd2), active))
+    ranked.sort()
     return ranked
 
 
@@ -174,6 +227,27 @@ def run(progress=sys.stderr):
         print(f"Q {q_label(q)} done at {time.process_time() - started:.0f} s", file=progress)
     sections.append(table("SNDR in 2 MHz at -6 dBFS, ideal loop, 12-bit words (dB)",
                           SCORE_HEADER, rows))
+
+    # active settings with damped poles at the in-loop Q
+    designs = [loop.design(q=q) for q in DAMPED_QUALITIES]
+    ranked = damped_search(designs)
+    settings = [("product", PRODUCT_FILTER.fn2, PRODUCT_FILTER.fd2)]
+    settings += [("found", fn2, fd2) for _, fn2, fd2, _ in ranked[:SHORTLIST]]
+    rows = []
+    for q, design in zip(DAMPED_QUALITIES, designs):
+        off = sndr_figure(design)
+        rows.append([q_label(q), "off", "", "", f"{off.mean:.1f}", f"{off.worst:.1f}", "", "0.0", "", ""])
+        for label, fn2, fd2 in settings:
+            score = sndr_figure(design, product(fn2, fd2))
+            exact = sndr_figure(design, loop.Filter(fn2, fd2))
+            full = sndr_figure(design, product(fn2, fd2), level=1.0)
+            rows.append([q_label(q), label, f"{fn2:+.2f}", f"{fd2:+.2f}", f"{score.mean:.1f}", f"{score.worst:.1f}",
+                         f"{off.worst - score.worst:+.1f}", f"{100.0 * exact.active:.1f}",
+                         figure(max(full.max_c, full.max_y), 2), str(full.saturations)])
+    print(f"damped settings done at {time.process_time() - started:.0f} s", file=progress)
+    sections.append(table("Active settings with damped poles, ideal loop at -6 dBFS (dB)",
+                          ["Q", "filter", "fn2", "fd2", "DOUT mean", "DOUT worst", "worst cost", "v != x %",
+                           "state at 0 dBFS", "saturated"], rows))
 
     # resonator Q without the filter
     rows = []

@@ -10,8 +10,8 @@ from model.filter import WIDTH
 from model.trim import F_BITS, Q_BITS
 
 CLOCK_PERIOD = 3.125e-9
-RELEASE_S = 0.3e-6
-SETTLE_S = 0.45e-6
+RELEASE_S = 0.1e-6         # the operating point already holds the power-down state
+SETTLE_S = 1.0e-6          # the wake-up limit, so the record holds settled clocks only
 RECORD_CLOCKS = 512
 SAMPLE_LEAD = 0.15e-9     # DOUT is read this long before each rising CLK edge
 EDGE = 40e-12
@@ -21,6 +21,10 @@ EDGE = 40e-12
 # kit flop's clock-to-output in the typical and slow Liberty (0.67), a ratio
 # that predicts the fast figure within 3%.
 FILTER_DELAY = {"slow": 0.96e-9, "tt": 0.64e-9, "fast": 0.42e-9}
+
+# A crossed corner, which the flow does not time, takes the figure of the
+# locked corner of its process.
+PROCESS_CORNER = {"ss": "slow", "tt": "tt", "ff": "fast"}
 
 DECK = """* pacora whole loop
 {{header}}
@@ -125,9 +129,10 @@ def edge_figures(time, gates, rising, level, period=CLOCK_PERIOD):
 
 def filter_delay(corner):
     """d_cosim output delay of the corner, from the filter's routed timing."""
-    if corner.name not in FILTER_DELAY:
+    name = corner.name if corner.name in FILTER_DELAY else PROCESS_CORNER.get(corner.process)
+    if name is None:
         raise ValueError(f"no filter clock-to-output figure for corner {corner.name!r}")
-    return FILTER_DELAY[corner.name]
+    return FILTER_DELAY[name]
 
 
 def run(corner, codes, words, amplitude, frequency, directory, name="loop", header=None):

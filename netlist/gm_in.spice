@@ -7,23 +7,23 @@
 .subckt gm_in VDD VSS PD VBP INP INN OUTP OUTN
 
 * rail source, also the power-down switch
-XMS    RAIL VBP  VDD  VDD  sg13_lv_pmos w=8u   l=0.5u  m=5    ; 5 bias units, 50 uA
+XMS    RAIL VBP  VDD  VDD  sg13_lv_pmos w=8u   l=0.5u  m=3    ; 3 bias units, 30 uA
 
 * input coupling and gate bias
-XCP    INP  GP   cap_cmim w=25.8u l=25.8u             ; 1 pF, ten times the gate
+XCP    INP  GP   cap_cmim w=25.8u l=25.8u             ; 1 pF, twenty times the gate
 XCN    INN  GN   cap_cmim w=25.8u l=25.8u
-XRP    GP   TRIP VSS rppd w=0.5u l=100u              ; 52 kohm, 3 MHz corner with 1 pF
-XRN    GN   TRIP VSS rppd w=0.5u l=100u
+XRP    GP   TRIP VSS rppd w=0.5u l=50u               ; 26 kohm, gates settle inside the wake-up at slow
+XRN    GN   TRIP VSS rppd w=0.5u l=50u
 
 * transconductors
-XMN1   OUTN GP   VSS  VSS  sg13_lv_nmos w=2.4u l=0.5u         ; 22 uA at gm/ID 11, square law cancels
-XMP1   OUTN GP   RAIL RAIL sg13_lv_pmos w=8u   l=0.5u  ng=2   ; mid-rail trip point
-XMN2   OUTP GN   VSS  VSS  sg13_lv_nmos w=2.4u l=0.5u
-XMP2   OUTP GN   RAIL RAIL sg13_lv_pmos w=8u   l=0.5u  ng=2
+XMN1   OUTN GP   VSS  VSS  sg13_lv_nmos w=4.8u l=0.5u  ng=2   ; 1.7 uA/um at slow, -20 C, so the rail source keeps 68 mV
+XMP1   OUTN GP   RAIL RAIL sg13_lv_pmos w=16u  l=0.5u  ng=4   ; trip point near the resonator common mode, gm as with 5 units
+XMN2   OUTP GN   VSS  VSS  sg13_lv_nmos w=4.8u l=0.5u  ng=2
+XMP2   OUTP GN   RAIL RAIL sg13_lv_pmos w=16u  l=0.5u  ng=4
 
 * trip-point replica
-XMN3   TRIP TRIP VSS  VSS  sg13_lv_nmos w=0.6u l=0.5u         ; quarter copy, 5.5 uA
-XMP3   TRIP TRIP RAIL RAIL sg13_lv_pmos w=2u   l=0.5u
+XMN3   TRIP TRIP VSS  VSS  sg13_lv_nmos w=1.2u l=0.5u         ; quarter copy
+XMP3   TRIP TRIP RAIL RAIL sg13_lv_pmos w=4u   l=0.5u
 
 * power-down clamp on the rail source
 XMPD   VBP  PDB  VDD  VDD  sg13_lv_pmos w=1u   l=0.13u        ; holds the source off

@@ -117,7 +117,8 @@ def test_wake_refuses_short_or_garbled_records():
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: F00h and F80h keep |c| below one, so v = x without "
-                   "rounding; the active setting tried (066h, 100h) overloaded the model at the slow corner")
+                   "rounding; active words overloaded the model (066h, 100h) or flipped x in the model 1.5 to 2.6 "
+                   "times as often as on the transistors at slow (05Ah and 0DAh, 073h and 0DAh, 073h and 0CDh)")
 def test_product_words_are_active_without_rounding():
     design = loop.design(q=160.0)
     words = agreement.PRODUCT_FILTER

@@ -74,3 +74,13 @@ def test_filter_delay_per_corner():
         < wholeloop.filter_delay(corner("slow"))
     with pytest.raises(ValueError):
         wholeloop.filter_delay(corner("nokit"))
+
+
+def test_filter_delay_of_a_crossed_corner_follows_its_process():
+    def corner(name, process):
+        return spice.Corner(name, process, 1.08, 1.08, 85.0, Path("h"), Path("n"), Path("d"))
+
+    assert wholeloop.filter_delay(corner("ss_hot", "ss")) == pytest.approx(0.96e-9)
+    assert wholeloop.filter_delay(corner("ff_low", "ff")) == pytest.approx(0.42e-9)
+    with pytest.raises(ValueError):
+        wholeloop.filter_delay(corner("ss_hot", "nokit"))

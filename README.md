@@ -75,8 +75,8 @@ The full list of figures not yet met, with their reasons, is `signoff/pending`.
 ## Tools
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Verilator,
-Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3.11,
-and `signoff`, the sign-off command that judges the project against its specification.
+Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, Netgen,
+KLayout with its Python module, Python 3.11, and `signoff`, the sign-off command that judges the project against its specification.
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Python packages are
 listed in `requirements.txt`.
 
@@ -92,10 +92,11 @@ Pass the tests (unit tests, `signoff run` on each configuration, and the pending
     make check
 
 Both install the Python packages first. `.ci/run` runs `make check`. The quick unit tests
-alone are `make test`. Longer runs outside CI are `make crossed` (each block's shortest
-bench at the crossed corners), `make layout` (the drawn F capacitor bank, with gdstk
-installed into the EDA Python that holds the klayout module) and `make flow` (the filter
-through OpenROAD).
+alone are `make test`. `make layout` draws the resonator, extracts it and merges its
+parallel devices into the netlist that the benches simulate, with gdstk installed into
+the EDA Python that holds the klayout module; `make check` runs it first. Longer runs
+outside CI are `make crossed` (each block's shortest bench at the crossed corners) and
+`make flow` (the filter through OpenROAD).
 
 ## Layout of the repository
 
@@ -106,7 +107,7 @@ through OpenROAD).
 | `benches/` | ngspice decks and command benches |
 | `model/` | the loop model, trim search and spectrum measurements |
 | `tables/` | gm/ID and delay tables with their generators |
-| `layout/` | the resonator layout script (F capacitor bank so far) |
+| `layout/` | the resonator layout script and the merge of its extraction |
 | `flow/` | the OpenROAD flow script for the filter |
 | `tests/` | unit tests and planted faults |
 | `doc/` | datasheet, design notes and design review |
