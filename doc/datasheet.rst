@@ -111,38 +111,47 @@ in the logic chapter, and the loop model in the loop model chapter.
 The figures below are from the sign-off run named in each row. The typical
 corner is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V, 85 C.
 
-The figures are taken from the CI run of commit 5dd6ac2 (``bash .ci/run`` on a
-clean clone), schematic with estimated wire loads unless marked model. The
-SNDR, wake-up, notch, power and agreement rows are from ``signoff sim`` runs of
-the loop and model benches on the final content (design notes, section 6.10).
+The figures are taken from the CI run of commit 8c5c335 (``bash .ci/run`` on a
+clean clone), on the drawn resonator's extraction with the other blocks as
+schematics, unless marked model.
 
 =======================  ==============  =================  =================  =================
 figure                   limit           tt                 slow               fast
 =======================  ==============  =================  =================  =================
-f0, MHz (-20/27/85 C)    235.2 to 244.8  239.7/240.3/239.9  239.5/240.5/240.3  239.8/239.9/243.3
-ring-down Q              at least 30     51.9/50.0/39.2     64.2/56.1/47.0     46.2/38.7/37.5
-ring-down tail           at most 0.5     0.003/0.003/0.001  0.010/0.005/0.002  0.002/0.001/0.000
-ring yield, 40 samples   at least 0.95   not run            0.64/-/0.88        not run
-SNDR, dB (model)         at least 46     35.3               31.1               35.7
-wake-up, us              at most 1       0.675              0.944              0.516
-power-down current, uA   at most 2       0.010              0.0003             0.589
-active power, mW         at most 4.5     2.72               1.38               4.86
-notch, dB                at least 15     25.7               19.5               24.4
-tone against model, dB   at most 1       0.26               0.77               0.27
-noise against model, dB  at most 3       0.97               0.92               0.73
-bias start-up, ns        at most 500     226                249                215
-common-mode overshoot    at most 30%     1.8%               2.8%               1.9%
+f0, MHz (-20/27/85 C)    235.2 to 244.8  240.0/240.0/239.7  239.6/239.8/239.7  240.0/240.1/239.9
+ring-down Q              at least 30     59.1/52.3/46.9     63.9/55.9/58.8     51.0/45.4/37.3
+ring-down tail           at most 0.5     0.007/0.004/0.002  0.010/0.005/0.006  0.003/0.001/0.001
+ring yield, 40 samples   at least 0.95   not run            0.90/-/1.00        not run
+SNDR, dB (model)         at least 46     34.4               30.9               33.0
+wake-up, us              at most 1       0.728              1.006              0.450
+power-down current, uA   at most 2       0.009              0.0003             0.583
+active power, mW         at most 4.5     2.75               1.47               4.88
+notch, dB                at least 15     20.2               24.0               25.8
+tone against model, dB   at most 1       0.47               0.90               0.77
+noise against model, dB  at most 3       1.18               1.46               2.23
+bias start-up, ns        at most 500     201                223                197
+common-mode overshoot    at most 30%     1.4%               1.3%               1.5%
 =======================  ==============  =================  =================  =================
 
-6. Known limits of this cut
+6. Resonator layout
+===================
+
+The resonator is drawn by ``layout/resonator.py`` from the sizes in its
+netlist, with the integrators mirrored, the inverter pairs interdigitated and
+the F capacitors in one common-centroid grid with dummies. It passes the kit's
+KLayout DRC and LVS in ``signoff run signoff/resonator.toml`` and covers
+111,050 um2.
+
+.. image:: resonator.png
+   :width: 60%
+
+7. Known limits of this cut
 ===========================
 
-The first-cut resonator stays in the design. Its in-loop Q is 37 to 64 and its
-in-loop f0 sits up to 2.9 MHz below the trimmed one, so the model reads 31 to
-36 dB against 46 dB. Its diode and cross inverters set sigma(1/Q) at slow, so
-only 25 of 39 samples at -20 C and 35 of 40 at 85 C ring down, its rail
-sources run in triode at ss, 1.08 V, -20 C, and the fast, hot corner trims at
-the top F code. The filter words keep v = x in exact arithmetic. The resonator
-layout beyond its F bank, the filter's routed layout as a bench, and the
-power-down sequencer are not built yet. The pending list of the sign-off
-configuration holds each of these with its reason.
+The resonator's diode and cross inverters set sigma(1/Q) at 0.0077 at slow,
+against 0.0013, so the mismatch yield row is not met and the trim keeps an AC
+Q of 80. The in-loop Q is then near 60 at slow, and the loop model reads about
+34 dB against 46 dB. The wake-up at slow sits at 1.006 us against 1 us. The
+filter words keep v = x in exact arithmetic. The filter's routed layout as a
+bench and the power-down sequencer are not built yet. The pending list of the
+sign-off configuration holds each of these with its reason.

@@ -833,3 +833,77 @@ sndr        wider, longer inverters, lower Q unit L           34.4 dB at slow (m
 ring_yield  wider, longer inverters (in the design)           sigma(1/Q) 0.0077 and 0.0061
 ring_yield  smaller diode and cross inverters (section 7.3)   sigma(1/Q) 0.0035 and 0.0021, not taken
 ==========  ================================================  ======================================
+
+7.9 Crossed corners
+-------------------
+
+Each block's shortest bench ran once on the drawn resonator at the crossings
+that the specification's ranges allow, outside CI, with ``signoff sim
+signoff/crossed/crossed.toml BENCHES --corner C --at temp=T`` (``make crossed``
+runs the same list), and the loop bench at the first two. Passives are wcs
+with ss and bcs with ff except in the last two columns, where they are
+crossed. The figures are listed below.
+
+============================  ============  ============  ============  ============  ============
+figure                        ss, 1.08 V,   ff, 1.08 V,   ff, 1.32 V,   ss, 1.08 V,   ff, 1.32 V,
+                              85 C          85 C          -20 C         -20 C, bcs    85 C, wcs
+============================  ============  ============  ============  ============  ============
+f0 after trim, MHz (F code)   239.74 (52)   240.16 (178)  239.97 (199)  239.96 (104)  240.21 (101)
+ring Q, tail                  58.8, 0.006   48.2, 0.002   51.0, 0.003   66.0, 0.011   44.2, 0.001
+power-down current, uA        0.043         0.550         0.009         0.0003        0.583
+bias start-up, ns             261           216           158           211           212
+common-mode overshoot, %      1.6           1.5           1.4           2.2           1.4
+rail-source margin, mV        58            177           408           22.7          453
+IB/IA                         2.388         2.381         2.392         2.391         2.390
+decision at 10 uV, ps         1031          552           348           1216          374
+loop notch, dB                28.8          18.6
+loop tone, noise agree, dB    0.69, 3.41    0.23, 1.39
+wake-up, us                   0.734         0.537
+active power, mW              2.39          3.59
+============================  ============  ============  ============  ============  ============
+
+Two figures miss their limits. With bcs resistors at ss, -20 C the bias
+current rises by 30% and the rail sources keep 22.7 mV above saturation
+against 50 mV, and at ss, 1.08 V, 85 C the loop's noise agreement is 3.41 dB
+against 3 dB. Both are listed in the pending list. The locked corners stay as
+they are.
+
+7.10 Wake-up at slow
+--------------------
+
+On the drawn resonator the loop bench at slow gives a wake-up of 1.006 us
+against 1 us (``signoff sim signoff/pacora.toml loop --corner slow``). Its
+sliding 96-clock tone estimate reaches 6 dB below the settled tone 0.45 us
+after release, stays 5.7 dB below it from 0.55 to 0.70 us, and then climbs
+into the 1 dB band at about 1.0 us. A tone near half its amplitude for
+150 ns points to a Gm cell running at part of its gm while a bias node
+settles. With the gm_in gate-bias resistors at 52 kohm the same plateau sat
+at 12.5 dB below the tone and the wake-up was 1.122 us, and 26 kohm brought
+it to 0.994 us on the schematic. Which node holds the plateau was not
+measured. The row stands in the pending list.
+
+7.11 Results of the third circuit
+---------------------------------
+
+The CI run of commit 8c5c335 on a clean clone (``bash .ci/run``, drawn
+resonator's extraction with the other blocks as schematics) gave the trim
+below, with every f0 between 239.61 and 240.09 MHz.
+
+======  ===================  ===================  ===========================
+corner  F code, -20/27/85 C  Q code, -20/27/85 C  ring Q (trim state)
+======  ===================  ===================  ===========================
+tt      104 / 112 / 121      11 / 16 / 21         59.1 / 52.3 / 46.9
+slow    32 / 42 / 52         4 / 10 / 17          63.9 / 55.9 / 58.8
+fast    199 / 205 / 212      16 / 20 / 25         51.0 / 45.4 / 37.3
+======  ===================  ===================  ===========================
+
+36 of 40 mismatch samples ring down at slow, -20 C and 40 of 40 at 85 C,
+against 25 of 39 and 35 of 40 with the second circuit. The model gives 34.4,
+30.9 and 33.0 dB at tt, slow and fast, with an in-loop Q of 51.0, 62.5 and
+38.2 and an in-loop f0 of 237.1, 237.0 and 236.8 MHz. The loop bench gives a
+notch of 20.2, 24.0 and 25.8 dB, tone agreement of 0.47, 0.90 and 0.77 dB,
+noise agreement of 1.18, 1.46 and 2.23 dB, and a wake-up of 0.728, 1.006 and
+0.450 us. Active power at tt is 2.75 mW. The four planted faults were caught.
+The run took 3234 s of wall time on 8 cores and 246 core-minutes, against 287
+for the second circuit, while the loop bench's record grew by 0.35 us a
+corner.

@@ -20,52 +20,52 @@ CLK -> clock gate on VDDD (enable = not PD) -> GCLK -> comparator, dac window, f
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the schematic or the
-model. None is from an extracted layout yet: only the resonator's F capacitor bank is
-drawn, outside the sign-off run.
+The resonator is drawn, and every bench simulates its extraction (parallel fingers and F
+units merged by `make layout`) with the other blocks as schematics with estimated wire
+loads. signoff labels such rows "on the schematic", because the other blocks are not drawn.
+The sndr row comes from the loop model with block terms from runs at the same corner.
 
-The table below comes from `bash .ci/run` (`signoff run signoff/pacora.toml`) on a clean
-clone of commit 5dd6ac2, except the loop and model rows. In that run the filter words were
-066h and 100h, which were then returned to F00h and F80h, and the model bench stopped on a
-kit cell missing from its cell list; the loop and model rows come from `signoff sim
-signoff/pacora.toml loop --corner tt,slow,fast` and `signoff sim signoff/pacora.toml model
---corner tt,slow,fast` on the final content. Every analog figure is from the schematic with
-estimated wire loads, and the sndr row from the loop model with block terms from schematic
-runs at the same corner. The slow corner is ss, 1.08 V, -20 C and the fast corner ff,
-1.32 V, 85 C. The CI run of the final commit itself was not run before this was written.
+The table below comes from `bash .ci/run` (`signoff run` on each configuration) on a clean
+clone of commit 8c5c335. The slow corner is ss, 1.08 V, -20 C and the fast corner ff,
+1.32 V, 85 C.
 
-| row | limit | tt | slow | fast | source | status |
-|---|---|---|---|---|---|---|
-| f0 (MHz), -20/27/85 C | 235.2 to 244.8 | 239.68 / 240.28 / 239.89 | 239.52 / 240.46 / 240.25 | 239.82 / 239.95 / 243.33 | schematic | met |
-| ring_q, -20/27/85 C | at least 30 | 51.9 / 50.0 / 39.2 | 64.2 / 56.1 / 47.0 | 46.2 / 38.7 / 37.5 | schematic | met |
-| ring_decays, -20/27/85 C | at most 0.5 | 0.003 / 0.003 / 0.001 | 0.010 / 0.005 / 0.002 | 0.002 / 0.001 / 0.000 | schematic | met |
-| ring_yield, 40 samples | at least 0.95 | | 25 of 39 (-20 C), 35 of 40 (85 C) | | schematic | pending |
-| sndr (dB) | at least 46 | 35.3 | 31.1 | 35.7 | model | pending |
-| wakeup (us) | at most 1 | 0.675 | 0.944 | 0.516 | schematic | met |
-| pd_current (uA) | at most 2 | 0.010 | 0.0003 | 0.589 | schematic | met |
-| active_power (mW) | at most 4.5 | 2.72 | | | schematic | met |
-| loop_tt, notch (dB) | at least 15 | 25.67 | 19.52 | 24.40 | schematic | met |
-| agree_tone (dB) | at most 1 | 0.256 | 0.767 | 0.265 | schematic and model | met |
-| agree_noise (dB) | at most 3 | 0.965 | 0.922 | 0.725 | schematic and model | met |
-| bias_startup (ns) | at most 500 | 226 | 249 | 215 | schematic | met |
-| cm_stability (%) | at most 30 | 1.8 | 2.8 | 1.9 | schematic | met |
-| logic_failures, cycles, reset | 0, at least 10000, 0 | 0, 12400, 0 | | | RTL | met |
-| setup_slack, hold_slack, route_violations | | | | | flow | pending |
-| source_margin (mV), project row | at least 50 | 60.9 | -53.3 | 170.2 | schematic | pending |
-| bias_loop_gain, project row | at most 0.7 | 0.447 | 0.450 | 0.456 | schematic | met |
-| bias_spread, project row, 20 samples | at most 0.025 | | 0.0148 (-20 C), 0.0098 (85 C) | | schematic | met |
-| dac_ratio, project row | 2.35 to 2.45 | 2.391 | 2.394 | 2.388 | schematic | met |
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| f0 (MHz), -20/27/85 C | 235.2 to 244.8 | 240.03 / 239.97 / 239.73 | 239.61 / 239.76 / 239.74 | 239.97 / 240.09 / 239.88 | met |
+| F code, -20/27/85 C | | 104 / 112 / 121 | 32 / 42 / 52 | 199 / 205 / 212 | |
+| ring_q, -20/27/85 C | at least 30 | 59.1 / 52.3 / 46.9 | 63.9 / 55.9 / 58.8 | 51.0 / 45.4 / 37.3 | met |
+| ring_decays, -20/27/85 C | at most 0.5 | 0.007 / 0.004 / 0.002 | 0.010 / 0.005 / 0.006 | 0.003 / 0.001 / 0.001 | met |
+| ring_yield, 40 samples | at least 0.95 | | 36 of 40 (-20 C), 40 of 40 (85 C) | | pending |
+| sndr (dB, model) | at least 46 | 34.4 | 30.9 | 33.0 | pending |
+| wakeup (us) | at most 1 | 0.728 | 1.006 | 0.450 | pending |
+| pd_current (uA) | at most 2 | 0.009 | 0.0003 | 0.583 | met |
+| active_power (mW) | at most 4.5 at tt | 2.75 | 1.47 | 4.88 | met |
+| notch (dB) | at least 15 | 20.23 | 24.02 | 25.82 | met |
+| agree_tone (dB) | at most 1 | 0.466 | 0.896 | 0.770 | met |
+| agree_noise (dB) | at most 3 | 1.181 | 1.464 | 2.228 | met |
+| bias_startup (ns) | at most 500 | 201 | 223 | 197 | met |
+| cm_stability (%) | at most 30 | 1.39 | 1.33 | 1.51 | met |
+| logic_failures, cycles, reset | 0, at least 10000, 0 | 0, 12400, 0 | | | met |
+| setup_slack, hold_slack, route_violations | | | | | pending |
+| resonator area (um2) | reported | 111,047 | | | |
+| source_margin (mV), project row | at least 50 | 229.7 | 56.4 | 396.4 | met |
+| bias_loop_gain, project row | at most 0.7 | 0.447 | 0.450 | 0.456 | met |
+| bias_spread, project row, 20 samples | at most 0.025 | | 0.0148 (-20 C), 0.0098 (85 C) | | met |
+| dac_ratio, project row | 2.35 to 2.45 | 2.391 | 2.394 | 2.388 | met |
 
-The three planted faults were caught in that run: a DAC clamp slip (pd_current 6.57 uA at
-fast), a DAC ratio slip (IB/IA 2.003) and a filter slip (12029 failing cycles).
+`signoff/resonator.toml` passed the kit's KLayout DRC and LVS on the drawn resonator in
+the same run. Its f0 row (239.61 to 240.09 MHz) is pending, because the blocks that load
+the resonator are not drawn. The four planted faults were caught: a DAC clamp slip
+(pd_current 6.57 uA at fast), a DAC ratio slip (IB/IA 2.003), a filter slip (12029
+failing cycles) and a layout slip that leaves the plate vias of one F column out (LVS).
 
-The CI run took 3249 s (54 minutes) of wall time on 8 cores and 287 core-minutes of CPU,
-against a budget of 150 core-minutes, so a 2-core machine would need about 2.4 hours. Most
-of it is the 80 mismatch ring-downs, the nine two-run ring-downs and the three whole-loop
-benches (about 25 minutes a corner).
+The CI run took 3234 s (54 minutes) of wall time on 8 cores and 246 core-minutes of CPU
+(14,751 s of user and system time), against a budget of 150 core-minutes, so a 2-core
+machine would need about two hours. The 80 mismatch ring-downs, the nine two-run
+ring-downs and the three whole-loop benches (about 28 minutes a corner) take most of it.
 
 The bitstream spectrum of the typical corner below is the last 512 clocks of the loop bench
-on the final content (schematic), drawn by `python3 -m benches.spectrum FILE` from its
+of that CI run (drawn resonator), drawn by `python3 -m benches.spectrum FILE` from its
 `dout.txt`.
 
 ![DOUT spectrum at the typical corner](doc/spectrum_tt.png)
@@ -93,8 +93,8 @@ Pass the tests (unit tests, `signoff run` on each configuration, and the pending
 
 Both install the Python packages first. `.ci/run` runs `make check`. The quick unit tests
 alone are `make test`. `make layout` draws the resonator, extracts it and merges its
-parallel devices into the netlist that the benches simulate, with gdstk installed into
-the EDA Python that holds the klayout module; `make check` runs it first. Longer runs
+parallel devices into the netlist that the benches simulate. It installs gdstk into the
+EDA Python that holds the klayout module, and `make check` runs it first. Longer runs
 outside CI are `make crossed` (each block's shortest bench at the crossed corners) and
 `make flow` (the filter through OpenROAD).
 
