@@ -46,7 +46,7 @@ check: test signoff pending
 # ------------------------------------------------------------------------------
 # Records too long for CI
 # ------------------------------------------------------------------------------
-spectrum: deps cosim
+spectrum: deps cosim layout
 	$(PYTHON) -m benches.spectrum
 
 study:
@@ -58,7 +58,7 @@ CROSSED        := ss_hot:85 ff_low:85 ff_cold:-20 ss_bcs:-20 ff_wcs:85
 CROSSED_BENCHES := bias_start comparator resonator ringdown cm_kick powerdown dac_ratio operating_points
 CROSSED_LOOP   := ss_hot:85 ff_low:85
 
-crossed: cosim
+crossed: cosim layout
 	@status=0; \
 	for pair in $(CROSSED); do \
 		corner=$${pair%%:*}; temp=$${pair##*:}; \

@@ -3,6 +3,7 @@
 # ==============================================================================
 import re
 
+from layout.netlist import subcircuit
 from model import spice, trim
 
 # label, schematic path, kind, and in the resonator the gate and the pair of
@@ -33,16 +34,9 @@ def vector(path, kind, field):
 # ------------------------------------------------------------------------------
 # Device paths
 # ------------------------------------------------------------------------------
-def resonator_body(cells):
-    found = re.search(r"(?ims)^\.subckt\s+resonator\s[^\n]*\n(.*?)^\.ends", re.sub(r"\n\+", " ", cells))
-    if not found:
-        raise ValueError("the bench netlist holds no resonator")
-    return found[1]
-
-
 def device_paths(cells):
     """Instance path of each device, by name in the schematic and by terminals in a flat extraction."""
-    body = resonator_body(cells)
+    _, body = subcircuit(cells, "resonator")
     if re.search(r"(?im)^x\S*\s.*\bresonator_integrator\b", body):
         return {label: path for label, path, _, _ in DEVICES}
 

@@ -52,5 +52,5 @@ def test_missing_or_doubled_devices_fail():
         operating_points.device_paths(flat(lines))
     with pytest.raises(ValueError, match="2 devices"):
         operating_points.device_paths(flat(list(FLAT.values()) + ["X99 N2P N1N VSS VSS sg13_lv_nmos w=3u l=0.5u"]))
-    with pytest.raises(ValueError, match="no resonator"):
+    with pytest.raises(ValueError, match="no subcircuit resonator"):
         operating_points.device_paths(".subckt dac A B\n.ends dac\n")
