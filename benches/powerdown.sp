@@ -1,9 +1,10 @@
 * powerdown : whole circuit in power-down with CLK running
 * ==============================================================================
-* VDDA current is averaged over the last 200 ns of a 0.5 us transient, once
-* with CLK at 320 MHz and once with CLK stopped, so that anything on VDDA that
-* toggles in power-down shows as a difference. At the fast corner the current
-* is within 0.01% of its final value 0.3 us after the start.
+* VDDA current is averaged over the last 200 ns of a 0.5 us transient with CLK
+* at 320 MHz; at the fast corner it is within 0.01% of its final value 0.3 us
+* after the start. A second run with CLK stopped holds the operating point, so
+* its current is averaged over the last 50 ns of 0.1 us, and anything on VDDA
+* that toggles in power-down shows as the difference.
 .include $ROOT/netlist/pacora.spice
 .model lookahead_filter_model d_cosim simulation="$ROOT/build/cosim/lookahead_cosim.so" delay=150p
 
@@ -33,8 +34,8 @@ print i_ua
 
 * the second run is a new plot, so the first figure is read as tran1.i_ua
 alter @vckr[pulse] = [ 0 0 0 50p 50p 1.5125n 3.125n ]
-tran 100p 0.5u 0 100p
-meas tran i_stopped avg i(vdda) from=0.3u to=0.5u
+tran 100p 0.1u 0 100p
+meas tran i_stopped avg i(vdda) from=0.05u to=0.1u
 let i_stopped_ua = -1e6 * i_stopped
 let clock_share_ua = tran1.i_ua - i_stopped_ua
 print i_stopped_ua clock_share_ua

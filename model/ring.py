@@ -10,7 +10,11 @@ from model import spice, trim
 
 CLOCK_PERIOD = 3.125e-9
 EDGE = 40e-12
-SETTLE = 40e-9            # toggling pattern settles before the kick
+# The kick comes 15 ns after the clocks start. The ring is either the kicked
+# run minus the unkicked one, or the least damped mode of the kicked run, so
+# the start-up ring need not have died: 15 ns and 40 ns read one mismatch
+# sample's Q as 63.22 and 63.23 and another's as 29.95 and 29.91 at slow -20 C.
+SETTLE = 15e-9
 KICK = 20e-6              # A for 1 ns into N2, a ring of a few tens of mV inside the loop's swing
 KICK_WIDTH = 1e-9
 # Both records share one uniform grid, so they subtract point by point. The

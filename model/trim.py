@@ -92,10 +92,13 @@ def _alter_codes(f_code, q_code, level):
 
 def ac_points(corner, header, codes, directory, name):
     """f0 and signed Q of the loaded resonator for each (F, Q) pair, in one run."""
+    # 100 points a decade put about ten inside the fit span; on the nine trims
+    # of the ring-down bench they give f0 within 0.3 kHz and Q within 0.06% of
+    # 400 points a decade, in a quarter of the points.
     runs = []
     for index, (f_code, q_code) in enumerate(codes):
         runs += [_alter_codes(f_code, q_code, corner.vdd), "op",
-                 "ac dec 400 100e6 600e6",
+                 "ac dec 100 100e6 600e6",
                  f"wrdata {name}_{index}.txt real(v(n2p,n2n)) imag(v(n2p,n2n))"]
     deck = static_deck(corner, *codes[0], "\n".join(runs))
     spice.run(deck, directory, name, header=header, netlist=corner.netlist)

@@ -10,8 +10,8 @@
 XMS    RAIL VBP  VDD  VDD  sg13_lv_pmos w=8u   l=0.5u  m=3    ; 3 bias units, 30 uA
 
 * input coupling and gate bias
-XCP    INP  GP   cap_cmim w=25.8u l=25.8u             ; 1 pF, twenty times the gate
-XCN    INN  GN   cap_cmim w=25.8u l=25.8u
+XCP    INP  GP   cap_cmim w=18.25u l=18.25u           ; 0.5 pF, ten times the gate; the replica charges
+XCN    INN  GN   cap_cmim w=18.25u l=18.25u           ; it from 0 V after power-down within 0.5 us at slow
 XRP    GP   TRIP VSS rppd w=0.5u l=50u               ; 26 kohm, gates settle inside the wake-up at slow
 XRN    GN   TRIP VSS rppd w=0.5u l=50u
 
