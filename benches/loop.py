@@ -29,6 +29,8 @@ def main():
     print(f"agree_noise_db = {match.agree_noise_db:.3f}")
     print(f"tone_dbfs = {match.tone_dbfs:.2f}")
     print(f"model_tone_dbfs = {match.model_tone_dbfs:.2f}")
+    print(f"noise_dbfs = {match.noise_dbfs:.2f}")
+    print(f"model_noise_dbfs = {match.model_noise_dbfs:.2f}")
     print(f"v_fs_mv = {terms.full_scale * 1e3:.2f}")
     print(f"f_code = {codes[0]}")
     print(f"q_code = {codes[1]}")

@@ -1,10 +1,10 @@
 * powerdown : whole circuit in power-down with CLK running
 * ==============================================================================
-* VDDA current is averaged over the last 200 ns of a 0.5 us transient with CLK
-* at 320 MHz; at the fast corner it is within 0.01% of its final value 0.3 us
-* after the start. A second run with CLK stopped holds the operating point, so
-* its current is averaged over the last 50 ns of 0.1 us, and anything on VDDA
-* that toggles in power-down shows as the difference.
+* VDDA current is averaged over the last 100 ns of a 0.2 us transient with CLK
+* at 320 MHz; at the fast corner its averages over 0.05-0.1, 0.1-0.2, 0.2-0.3
+* and 0.3-0.5 us agree within 0.0001%. A second run with CLK stopped holds the
+* operating point, so its current is averaged over the last 50 ns of 0.1 us,
+* and anything on VDDA that toggles in power-down shows as the difference.
 .include $ROOT/netlist/pacora.spice
 .model lookahead_filter_model d_cosim simulation="$ROOT/build/cosim/lookahead_cosim.so" delay=150p
 
@@ -27,8 +27,8 @@ CDX   dx   0 5f
 .control
 set num_threads=1
 save i(vdda)
-tran 100p 0.5u 0 100p
-meas tran i_running avg i(vdda) from=0.3u to=0.5u
+tran 100p 0.2u 0 100p
+meas tran i_running avg i(vdda) from=0.1u to=0.2u
 let i_ua = -1e6 * i_running
 print i_ua
 

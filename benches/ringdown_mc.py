@@ -16,8 +16,10 @@ CYCLES = 30
 def main():
     corner = spice.Corner.from_environment()
 
-    # codes from the corner's nominal devices, so every sample gets the same ones
-    codes = trim.trim(corner, corner.directory, header=corner.nominal_header())
+    # codes from the corner's nominal devices, so every sample gets the same
+    # ones; the samples of one corner and temperature share a single trim
+    codes, place = trim.shared_trim(corner, corner.nominal_header(), corner.directory.parent / "nominal_trim")
+    (corner.directory / "trim_folder.txt").write_text(f"{place}\n")
     (f0, q_ac), = trim.ac_points(corner, corner.header, [(codes.f_code, codes.q_code)], corner.directory,
                                  "sample_ac")
 

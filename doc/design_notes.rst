@@ -871,16 +871,43 @@ they are.
 7.10 Wake-up at slow
 --------------------
 
-On the drawn resonator the loop bench at slow gives a wake-up of 1.006 us
+On the drawn resonator the loop bench at slow gave a wake-up of 1.006 us
 against 1 us (``signoff sim signoff/pacora.toml loop --corner slow``). Its
-sliding 96-clock tone estimate reaches 6 dB below the settled tone 0.45 us
-after release, stays 5.7 dB below it from 0.55 to 0.70 us, and then climbs
-into the 1 dB band at about 1.0 us. A tone near half its amplitude for
-150 ns points to a Gm cell running at part of its gm while a bias node
-settles. With the gm_in gate-bias resistors at 52 kohm the same plateau sat
-at 12.5 dB below the tone and the wake-up was 1.122 us, and 26 kohm brought
-it to 0.994 us on the schematic. Which node holds the plateau was not
-measured. The row stands in the pending list.
+sliding 96-clock tone estimate reached 6 dB below the settled tone 0.45 us
+after release, stayed 5.7 dB below it from 0.55 to 0.70 us, and then climbed
+into the 1 dB band at about 1.0 us. With the gm_in gate-bias resistors at
+52 kohm the same plateau sat at 12.5 dB below the tone and the wake-up was
+1.122 us, and 26 kohm brought it to 0.994 us on the schematic.
+
+A 1.3 us run of the whole loop at slow that saved the bias and gm_in nodes
+(hand-run deck of the loop bench, gm_in 1 pF) showed the cause. VBP and VBN
+settle 0.1 us after release, and the resonator rails and node common modes
+0.15 us after it, but gm_in's replica output TRIP and the gates GP and GN
+climb from 0 V in a ramp of about 0.06 V per 100 ns and reach their 0.39 V
+only 0.8 us after release. In power-down the rail and the gates sit at 0 V;
+after release the main PMOS, with their gates low, take most of the 30 uA
+rail current, so the rail stays low and the quarter-size replica charges the
+two coupling capacitors with about 1.5 uA.
+
+==========================================  ===============================
+gm_in, loop bench at slow                   wake-up
+==========================================  ===============================
+52 kohm, 1 pF (second circuit's headroom)   1.122 us
+26 kohm, 1 pF (first attempt)               1.006 us on the drawn resonator
+26 kohm, 0.5 pF (second attempt, taken)     0.609 us
+26 kohm, 0.5 pF, replica at half size       no figure: ngspice stopped with
+                                            a time step too small at 1.6 us
+==========================================  ===============================
+
+Half the coupling capacitance halves the charge the replica must deliver,
+and the tone enters the 1 dB band at 0.61 us and stays there. That run and
+the half-size replica's ran with the simulator option of section 7.12, with
+which the 1 pF circuit gives 0.925 us, so the capacitors gain 0.32 us. The capacitors
+are still ten times the gate capacitance, so the input reaches the gates at
+0.91 of its amplitude instead of 0.95; full scale at slow rose from 75.8 to
+80.6 mV. A larger replica was tried because it would deliver more current,
+but it takes a share of the rail current from the main inverters and its run
+did not finish; it was not taken.
 
 7.11 Results of the third circuit
 ---------------------------------
@@ -907,3 +934,55 @@ noise agreement of 1.18, 1.46 and 2.23 dB, and a wake-up of 0.728, 1.006 and
 The run took 3234 s of wall time on 8 cores and 246 core-minutes, against 287
 for the second circuit, while the loop bench's record grew by 0.35 us a
 corner.
+
+7.12 Run time, second pass
+--------------------------
+
+Of the 234 core-minutes that the benches of the third circuit's CI run spent
+(summed from the spans of their run folders), the three loop runs took 91,
+the 80 mismatch ring-downs 73, the nine two-run ring-downs 48, the model
+bench 10 and the power-down bench 8. ngspice spends 91% of a ring or loop run
+loading the PSP devices, at 3.7 to 3.8 Newton iterations a time point, and a
+quarter of the loop's time points were rejected. reltol 2e-3 cut the loop's
+time by 10%, while trtol, itl4, abstol, vntol and KLU changed it by less.
+
+chgtol, the floor on the charge error that ngspice allows a capacitor per
+step, set most of the loop's steps. Over the first 0.4 us of the whole loop at
+tt (0.3 us after release, about 95 clocks of conversion), hand-run from the
+loop bench's deck:
+
+=========  ===========  ========  =====  ===================================
+chgtol     time points  rejected  CPU    DOUT and DX against the default
+=========  ===========  ========  =====  ===================================
+1e-14      25,885       6,944     168 s  (the default)
+3e-14      17,331       3,943     156 s  the same on every clock
+5e-14      14,095       2,686     145 s  the same on every clock
+1e-13      11,311       1,946     90 s   the same on every clock
+2e-13      9,211        1,320     91 s   part at the 43rd clock
+4e-13      7,690        725       82 s   part at the 33rd clock
+1e-12      1,864        20        17 s   part at the 33rd clock
+=========  ===========  ========  =====  ===================================
+
+(The CPU times were taken with two to seven other runs sharing the machine,
+so only the time points compare cleanly.) Both configurations now set chgtol = 1e-13. In a mismatch
+sample's ring run at slow, -20 C it moved f0 by 19 kHz and Q from 63.23 to
+63.36, because the ring benches' steps are capped at 40 ps anyway; that run
+took 29% less time together with the shorter settling below. The full loop
+bench with it gave at tt a notch of 19.6 dB, agree_tone 0.47 dB and the DAC
+window edges within 3 ps of the CI run, and at slow a notch of 22.0 dB and a
+wake-up of 0.925 us against 24.0 dB and 1.006 us.
+
+The ring kick now comes 15 ns after the clocks start instead of 40 ns: the
+ring is either the kicked run minus the unkicked one, or the least damped
+mode of the kicked run, so the start-up ring need not have died out. On three
+mismatch samples at slow, -20 C, 15 ns and 40 ns gave Q of 63.22 and 63.23,
+29.95 and 29.91, and 427 and 406; the last is a sample whose ring hardly
+decays, where the 30-cycle fit is least certain and which fails the tail
+either way near Q 430. Fitting 20 cycles instead of 30 moved such samples by
+up to 7% (Q 406 to 434), so the mismatch samples keep 30 cycles. Cutting the
+ring-down records from 1.25 to 1.0 times the cycles that the trimmed Q needs
+let a decay onto a 10% floor read a tail of 0.31, under the 0.5 limit, so the
+records keep their length. The AC trim takes 100 points a decade instead of
+400, which gives f0 within 0.3 kHz and Q within 0.06% on the nine trims of the
+ring-down bench, and the power-down bench's clock-stopped run, which holds its
+operating point, runs 0.1 us instead of 0.5 us.

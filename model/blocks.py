@@ -28,6 +28,11 @@ DECISION_INPUTS = (10e-3, 1e-3, 100e-6, 10e-6)   # V, after the ramp, sign chang
 DECISION_CLOCKS = 8
 DECISION_SETTLED = 4       # clocks of each input that are read
 SOURCE_OHMS = 100
+APERTURE_INPUT = 10e-3     # V, the comparator input's step, the largest input of the decision curve
+APERTURE_FIRST = -100e-12  # step times after the clock's rising input edge, one a clock
+APERTURE_STEP = 25e-12
+APERTURE_CLOCKS = 41
+APERTURE_SKIP = 3          # clocks before the first step, while the clock gate and latch settle
 EDGE = 50e-12
 RING_SPAN = 100e-9
 RING_SETTLE = 5e-9         # left out after the kick
@@ -208,6 +213,7 @@ class Terms:
     loop: loop.Loop
     impairments: loop.Impairments
     full_scale: float
+    aperture: float           # comparator sampling instant after GCLK's mid-rail crossing
 
     def figures(self):
         """Block terms as name and value, in the bench's units."""
@@ -231,6 +237,7 @@ class Terms:
             "ib_over_ia": self.dac.ib / self.dac.ia,
             "ia_polarity_pct": round(self.dac.ia_polarity * 100.0, 4),
             "ib_polarity_pct": round(self.dac.ib_polarity * 100.0, 4),
+            "aperture_ps": self.aperture * 1e12,
             "window_start_ps": self.window.start * 1e12,
             "window_width_ps": self.window.width * 1e12,
             "decision_ps": self.timing.decision * 1e12,
@@ -646,6 +653,41 @@ quit
 """
 
 
+# The input steps from +APERTURE_INPUT to -APERTURE_INPUT a little later in
+# every clock and returns during the reset phase. A step before the instant
+# at which the StrongARM in effect samples gives the negative decision.
+APERTURE_DECK = """* comparator sampling instant from an input step that comes later every clock
+{{header}}
+{{netlist}}
+VDD   vdd  0 {vdd}
+VDL   vdl  0 {vddd}
+VCK   ckin 0 pulse(0 {vddd} 1n {edge} {edge} {high} {period})
+XICG  clki ckin vdl vdl 0 sg13g2_lgcp_1
+XCKB  clk  clki vdl 0 sg13g2_buf_4
+CWCK  clk  0 40f
+VST   step 0 pwl({steps})
+BSP   srcp 0 v = {cm2} + 0.5 * v(step)
+BSN   srcn 0 v = {cm2} - 0.5 * v(step)
+RSP   srcp inp {ohms}
+RSN   srcn inn {ohms}
+XCMP  vdd 0 clk inp inn q qb comparator
+XMUX  muxo 0 vdl q vdl 0 sg13g2_mux2_1
+XDXB  dx   q vdl 0 sg13g2_buf_1
+CQ    q    0 4f
+CDX   dx   0 18f
+CMX   muxo 0 6f
+.control
+set num_threads=1
+option reltol=1e-4
+save v(clk) v(q) v(step)
+tran 5p {stop} 0 5p
+wrdata {name}.txt v(clk) v(q) v(step)
+quit
+.endc
+.end
+"""
+
+
 def _codes(codes, level):
     return (spice.code_sources("f", codes.f_code, trim.F_BITS, level) + "\n"
             + spice.code_sources("q", codes.q_code, trim.Q_BITS, level))
@@ -748,6 +790,68 @@ def run_window(corner, directory, header, common_modes, dac):
     return ntf.Pulse(start, width).check(), timing
 
 
+def sampling_instant(edges, step_times, decisions):
+    """Time after the clock edge at which the comparator in effect samples.
+
+    edges are the measured sampling edges, step_times the input steps, one a
+    clock and later every clock, and decisions the bits they gave. Steps
+    before the instant give one bit and steps after it the other, and the
+    instant is taken halfway between the last step of the first kind and the
+    first of the second. Bits that change more than once are refused.
+    """
+    edges, step_times = np.asarray(edges, dtype=float), np.asarray(step_times, dtype=float)
+    decisions = np.asarray(decisions, dtype=int)
+    if not (edges.size == step_times.size == decisions.size) or edges.size < 4:
+        raise ValueError("sampling instant needs one edge, step and bit a clock, four clocks or more")
+    after = step_times - edges
+    if np.any(np.diff(after) <= 0):
+        raise ValueError("the input steps must come later after every clock edge")
+    changes = np.flatnonzero(np.diff(decisions) != 0)
+    if changes.size != 1:
+        raise ValueError(f"the decisions change {changes.size} times over the step times, not once")
+    last = changes[0]
+    return float((after[last] + after[last + 1]) / 2)
+
+
+def run_aperture(corner, directory, header, common_modes):
+    """Instant after GCLK's mid-rail crossing at which the comparator samples its input."""
+    name = "comparator_aperture"
+    high, low = APERTURE_INPUT, -APERTURE_INPUT
+    points = ["0 %.6g" % high]
+    nominal = []
+    for index in range(APERTURE_CLOCKS):
+        edge = 1e-9 + (APERTURE_SKIP + index) * PERIOD
+        step = edge + APERTURE_FIRST + index * APERTURE_STEP
+        back = edge + 0.75 * PERIOD
+        points += ["%.6g %.6g" % (step - 10e-12, high), "%.6g %.6g" % (step + 10e-12, low),
+                   "%.6g %.6g" % (back, low), "%.6g %.6g" % (back + 20e-12, high)]
+        nominal.append((edge, step))
+    stop = 1e-9 + (APERTURE_SKIP + APERTURE_CLOCKS + 1) * PERIOD
+    deck = APERTURE_DECK.format(vdd=corner.vdd, vddd=corner.vddd, edge=EDGE, high=PERIOD / 2 - EDGE,
+                                period=PERIOD, steps=" ".join(points), cm2=common_modes[1],
+                                ohms=SOURCE_OHMS, stop=stop, name=name)
+    spice.run(deck, directory, name, header=header, netlist=corner.netlist)
+    table = spice.read_table(Path(directory) / f"{name}.txt", 3)
+    time, clock, output = table[:, 0], table[:, 1], table[:, 2]
+
+    measured = crossings(time, clock, corner.vddd / 2)
+    edges, steps, bits = [], [], []
+    for edge, step in nominal:
+        # the gated clock's own edge after the input clock's edge
+        found = measured[(measured > edge) & (measured < edge + PERIOD / 2)]
+        following = measured[measured > edge + PERIOD / 2]
+        if found.size == 0 or following.size == 0:
+            raise spice.SimulationError(f"{name}: no clock edge after {edge:g} s")
+        edges.append(found[0])
+        steps.append(step)
+        # the SR latch holds the bit until the next decision
+        bits.append(int(np.interp(following[0], time, output) > corner.vddd / 2))
+    try:
+        return sampling_instant(edges, steps, bits)
+    except ValueError as error:
+        raise spice.SimulationError(f"{name}: {error}") from None
+
+
 def run_comparator(corner, directory, header, common_modes):
     """Trip points from a slow ramp, and the decision curve from inputs that change sign every clock."""
     name = "comparator_trip"
@@ -822,6 +926,10 @@ def measure(corner, directory=None, header=None):
     # so its search starts from the idle state's common modes
     drive, _, drive_noise = run_loaded(corner, directory, header, codes, dac, common_modes)
     window, timing = run_window(corner, directory, header, common_modes, dac)
+    # the window is measured from GCLK's mid-rail crossing and the model dates
+    # it from the instant at which the comparator samples
+    aperture = run_aperture(corner, directory, header, common_modes)
+    window = ntf.Pulse(window.start - aperture, window.width).check()
     ring = run_ring(corner, directory, header, codes)
     trips, decision = run_comparator(corner, directory, header, common_modes)
 
@@ -829,4 +937,4 @@ def measure(corner, directory=None, header=None):
     model = build_loop(idle, drive, dac, window, ring)
     impairments = build_impairments(dac, trips, noise, decision)
     return Terms(codes, idle, drive, ring, dac, window, timing, trips, decision, noise, model, impairments,
-                 loop.full_scale_volts(model, CENTRE_HZ))
+                 loop.full_scale_volts(model, CENTRE_HZ), aperture)

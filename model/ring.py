@@ -27,7 +27,13 @@ SPAN_CYCLES = 95          # the tail ratio spans cycles 5 to 100
 DECAY_FLOOR = 0.01        # the ring must fall below 1% of its cycle-5 envelope
 FIT_FLOOR = 0.02
 MIN_FIT_CYCLES = 10
-RECORD_MARGIN = 1.25      # on the cycles that the trimmed Q needs to reach the decay floor
+# The record holds the cycles that a ring of the trimmed AC Q needs to fall to
+# the decay floor, and RECORD_EXTRA more. A ring that the record does not see
+# fall below the floor reads a tail of one, so a longer ring or a floor fails
+# instead of passing. The ring-down Q reads below the AC Q in the trim state
+# at all nine corner points (37 to 64 against 68 to 85).
+RECORD_MARGIN = 1.0
+RECORD_EXTRA = 5
 MAX_CYCLES = 700
 
 MODE_STEP = 100e-12
@@ -91,8 +97,9 @@ def ring_figures(time, signal, f0, start, last):
     The tail is the largest ratio of the envelope SPAN_CYCLES later to the
     envelope at any cycle from FIRST_CYCLE on, taken while the ring is still
     above DECAY_FLOOR of its cycle-5 envelope. A clean decay gives the same
-    ratio everywhere, the envelope at cycle 100 over that at cycle 5, while a
-    ring that settles on a floor above DECAY_FLOOR gives about one.
+    ratio everywhere, the envelope at cycle 100 over that at cycle 5. A ring
+    that never falls below DECAY_FLOOR inside the record, on a floor or
+    slower than the record allows, reads a tail of at least one.
     """
     if last < FIRST_CYCLE + SPAN_CYCLES:
         raise ValueError(f"ring record of {last} cycles is too short for the tail ratio")
@@ -106,6 +113,8 @@ def ring_figures(time, signal, f0, start, last):
     starts = starts[relative[starts] >= DECAY_FLOOR]
     tail = float(np.max(relative[starts + SPAN_CYCLES] / relative[starts]))
     late = float(np.min(relative[FIRST_CYCLE:]))
+    if not late < DECAY_FLOOR:
+        tail = max(tail, 1.0)
 
     above = relative[FIRST_CYCLE:] >= FIT_FLOOR
     fitted = max(MIN_FIT_CYCLES, int(np.argmin(above)) if not above.all() else above.size)
@@ -119,7 +128,7 @@ def record_cycles(q):
     """Cycles a ring of this Q needs to fall below DECAY_FLOOR, with margin."""
     if not q > 0:
         raise ValueError(f"trimmed Q {q!r} does not ring down")
-    needed = FIRST_CYCLE + math.ceil(RECORD_MARGIN * q * math.log(1 / DECAY_FLOOR) / math.pi)
+    needed = FIRST_CYCLE + math.ceil(RECORD_MARGIN * q * math.log(1 / DECAY_FLOOR) / math.pi) + RECORD_EXTRA
     return int(min(max(needed, FIRST_CYCLE + SPAN_CYCLES + 5), MAX_CYCLES))
 
 

@@ -1,7 +1,13 @@
 # ==============================================================================
 # trim.py : F and Q code search on the loaded resonator
 # ==============================================================================
+import dataclasses
+import fcntl
+import hashlib
+import json
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -97,7 +103,7 @@ def ac_points(corner, header, codes, directory, name):
     # 400 points a decade, in a quarter of the points.
     runs = []
     for index, (f_code, q_code) in enumerate(codes):
-        runs += [_alter_codes(f_code, q_code, corner.vdd), "op",
+        runs += [_alter_codes(f_code, q_code, corner.vdd),
                  "ac dec 100 100e6 600e6",
                  f"wrdata {name}_{index}.txt real(v(n2p,n2n)) imag(v(n2p,n2n))"]
     deck = static_deck(corner, *codes[0], "\n".join(runs))
@@ -157,3 +163,45 @@ def trim(corner, directory, header=None, f_target=F_TARGET_HZ, q_target=Q_TARGET
     f_code = nearest_code(f0_values, candidates, f_target)
     f0, q = checks[candidates.index(f_code)]
     return Trim(f_code, q_code, f0, q, f_low, f_high)
+
+
+# ------------------------------------------------------------------------------
+# One trim for many runs
+# ------------------------------------------------------------------------------
+def trim_inputs(header, netlist, vdd):
+    """A digest of everything a trim reads, with the header's comments and seed left out.
+
+    The seed only draws mismatch, which a nominal header does not have, so the
+    mismatch samples of one corner and temperature share one digest.
+    """
+    text = Path(header).read_text()
+    text = "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
+    text = re.sub(r"\bseed=\S+", "", text)
+    digest = hashlib.sha256(text.encode())
+    for path in (netlist, FIXTURE):
+        digest.update(Path(path).read_bytes())
+    digest.update(f"{vdd!r} {F_TARGET_HZ!r} {Q_TARGET!r} {F_BITS} {Q_BITS}".encode())
+    return digest.hexdigest()[:16]
+
+
+def shared_trim(corner, header, folder):
+    """The trim on this header and the folder it ran in, once for every run that shares folder.
+
+    The first run to take the folder's lock trims in a subfolder named by the
+    digest of its inputs and leaves the codes there; the runs after it read
+    them. A record that cannot be read fails rather than being trimmed again.
+    """
+    place = Path(folder) / trim_inputs(header, corner.netlist, corner.vdd)
+    place.mkdir(parents=True, exist_ok=True)
+    with open(place / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        record = place / "trim.json"
+        if not record.exists():
+            codes = trim(corner, place, header=header)
+            partial = place / "trim.json.part"
+            partial.write_text(json.dumps(dataclasses.asdict(codes)))
+            partial.replace(record)
+        try:
+            return Trim(**json.loads(record.read_text())), place
+        except (ValueError, TypeError) as error:
+            raise spice.SimulationError(f"{record} holds no trim: {error}") from None

@@ -402,3 +402,32 @@ def test_ring_sets_loop_resonance():
     assert built.resonator.loss1 == pytest.approx(LOSS1, rel=1e-3)
     with pytest.raises(ValueError):
         blocks.build_loop(state, state, dac_from(18e-6, -44e-6), ntf.Pulse(), blocks.Ring(230e6, -20.0, 0.01))
+
+
+# ------------------------------------------------------------------------------
+# Comparator sampling instant
+# ------------------------------------------------------------------------------
+def aperture_record(instant, flip_to=1):
+    edges = 1e-9 + np.arange(12) * 3.125e-9 + 0.15e-9
+    steps = edges - 100e-12 + np.arange(12) * 25e-12
+    bits = np.where(steps - edges > instant, flip_to, 1 - flip_to)
+    return edges, steps, bits
+
+
+def test_sampling_instant_known_answer():
+    edges, steps, bits = aperture_record(120e-12)
+    # steps at 100 and 125 ps after the edge bracket the instant
+    assert blocks.sampling_instant(edges, steps, bits) == pytest.approx(112.5e-12)
+    edges, steps, bits = aperture_record(20e-12, flip_to=0)
+    assert blocks.sampling_instant(edges, steps, bits) == pytest.approx(12.5e-12)
+
+
+def test_sampling_instant_refuses_bits_that_change_twice_or_never():
+    edges, steps, bits = aperture_record(120e-12)
+    bits[-1] = 1 - bits[-1]
+    with pytest.raises(ValueError):
+        blocks.sampling_instant(edges, steps, bits)
+    with pytest.raises(ValueError):
+        blocks.sampling_instant(edges, steps, np.ones(12, dtype=int))
+    with pytest.raises(ValueError):
+        blocks.sampling_instant(edges, steps[::-1], bits)

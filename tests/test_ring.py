@@ -56,6 +56,14 @@ def test_decay_onto_a_floor_fails():
     assert not result.decayed
 
 
+def test_ring_longer_than_the_record_fails():
+    last = ring.record_cycles(80.0)
+    time, signal, _ = record(160.0, last)
+    result = ring.ring_figures(time, signal, F0, START, last)
+    assert not result.decayed
+    assert result.tail >= 1.0
+
+
 def test_floor_under_one_percent_is_a_ring_down():
     last = ring.record_cycles(80.0)
     time, signal, _ = record(80.0, last, floor=0.003)
@@ -88,7 +96,7 @@ def test_forced_line_minus_plain_run_reads_the_ring():
 # Record length and refusals
 # ------------------------------------------------------------------------------
 def test_record_cycles():
-    assert ring.record_cycles(160.0) == 5 + math.ceil(1.25 * 160 * math.log(100) / math.pi)
+    assert ring.record_cycles(160.0) == 5 + math.ceil(160 * math.log(100) / math.pi) + 5
     assert ring.record_cycles(5.0) == 105
     assert ring.record_cycles(1e4) == ring.MAX_CYCLES
     with pytest.raises(ValueError):
