@@ -752,6 +752,26 @@ the model's DAC window 200 to 300 ps earlier brings the noise within 1 dB, so
 the window's reference to the GCLK mid-rail crossing is the likely cause. The
 product words stay F00h and F80h.
 
+After the window was dated from the comparator's sampling instant (section
+7.13), 073h and 0DAh were run again on the transistor loop at every corner
+(``signoff sim signoff/pacora.toml loop --corner C`` with the words changed in
+a copy; at slow the deck of that run, hand-run with minbreak 1e-13, see
+section 7.12):
+
+======  ========  ==========  ===========  =======  =====================
+corner  notch dB  tone agree  noise agree  wake us  noise in 20 MHz, dBFS
+======  ========  ==========  ===========  =======  =====================
+tt      20.18     0.403       1.085        0.359    -11.1 (off: -17.1)
+slow    19.11     0.589       2.341        0.597    -13.8 (off: -18.3)
+fast    25.42     0.101       1.574        1.559    -10.5 (off: -16.7)
+======  ========  ==========  ===========  =======  =====================
+
+The model now follows the filter, but the filter raises the noise within
+20 MHz of the band by 5 to 6 dB over the filter off (loop bench records of the CI
+run of commit e0824c3), and at fast the 96-clock tone estimate stays outside
+1 dB of its settled value until 1.56 us, past the wake-up limit. The product
+words stay F00h and F80h, and the listed miss stays.
+
 7.6 Run time
 ------------
 
@@ -816,8 +836,14 @@ the extraction
 loop refused a crossed corner     no filter clock-to-output figure for it     the figure of the corner of its process
 agreement at slow at its limit    the record started 0.45 us after release,   record 1 us after release
                                   inside a wake-up of about 1 us
-filter words flipped x in the     the model's window dated from the GCLK      not fixed (section 7.5)
-model more often                  mid-rail crossing
+filter words flipped x in the     the model's window dated from the GCLK      window dated from the comparator's
+model more often                  mid-rail crossing                           sampling instant (section 7.13)
+wake-up 1.006 us at slow          gm_in's replica charged 2 pF of coupling    0.5 pF coupling capacitors
+                                  capacitance from 0 V with about 1.5 uA
+noise agreement 3.57 dB at slow   the comparator samples 262 ps after the     window dated from the measured
+                                  GCLK crossing that dated the window         sampling instant
+shorter ring-down records let a   the tail was taken only where the ring      a ring the record does not see fall
+floor pass                        stood above 1%, and ended early             below 1% reads a tail of one
 ================================  ==========================================  ==========================================
 
 7.8 Attempts on the rows still unmet
@@ -972,6 +998,14 @@ bench with it gave at tt a notch of 19.6 dB, agree_tone 0.47 dB and the DAC
 window edges within 3 ps of the CI run, and at slow a notch of 22.0 dB and a
 wake-up of 0.925 us against 24.0 dB and 1.006 us.
 
+Two loop runs at slow with chgtol 1e-13 stopped with ngspice's "time step
+too small" (1.25e-22 s, no device named): gm_in with a half-size replica at
+1.62 us, and the filter words 073h and 0DAh at 2.34 us. The second deck ran
+through with chgtol 5e-14 and with chgtol 1e-13 plus minbreak 1e-13 s, the
+least spacing that ngspice keeps between two breakpoints. minbreak left the
+0.4 us run above unchanged, with the same 11,311 time points and the same
+bits, so both configurations set it too.
+
 The ring kick now comes 15 ns after the clocks start instead of 40 ns: the
 ring is either the kicked run minus the unkicked one, or the least damped
 mode of the kicked run, so the start-up ring need not have died out. On three
@@ -986,3 +1020,41 @@ records keep their length. The AC trim takes 100 points a decade instead of
 400, which gives f0 within 0.3 kHz and Q within 0.06% on the nine trims of the
 ring-down bench, and the power-down bench's clock-stopped run, which holds its
 operating point, runs 0.1 us instead of 0.5 us.
+
+7.13 Sampling instant of the comparator
+---------------------------------------
+
+The model dated the DAC window from GCLK's mid-rail crossing, as if the
+comparator sampled there. A StrongARM samples in effect later, while its
+input pair integrates after the clock edge. The model bench now measures that
+instant at each corner (``comparator_aperture`` run inside ``blocks.measure``):
+a 10 mV differential input steps to -10 mV 25 ps later in each of 41 clocks
+and comes back during the reset phase, and the instant lies halfway between
+the last step that gave the negative bit and the first that gave the positive
+one. The bits change once, cleanly, at each corner. The window is then dated
+from that instant.
+
+======  ================  ==============================  ===========================
+corner  sampling instant  window start (from GCLK / now)  agreement tone / noise, dB
+======  ================  ==============================  ===========================
+tt      118 ps            1860 / 1742 ps                  0.43 / 0.95 to 0.28 / 1.40
+slow    262 ps            2092 / 1830 ps                  0.85 / 3.57 to 0.30 / 0.22
+fast    69 ps             1752 / 1682 ps                  0.58 / 1.37 to 0.43 / 1.39
+======  ================  ==============================  ===========================
+
+The agreement columns are the same transistor records, the loop bench's
+``dout.txt`` of the clean-clone CI run of commit e0824c3, against the model
+with block terms rerun by hand at each corner (``blocks.measure``), before and
+after the change. At slow the model had given 3.6 dB more noise within 20 MHz
+of the band than the transistors (-14.7 against -18.3 dBFS), and 0.22 dB after
+it.
+
+The transistor side of the noise agreement is one 512-clock record, and its
+noise within 20 MHz of the band moved by 2 to 3 dB between runs that differ
+only in the simulator's step control or in a detail away from the loop: at
+slow -16.86, -18.92 and -18.26 dBFS (third circuit's CI run, the same circuit
+with chgtol 1e-13, and with the 0.5 pF gm_in capacitors), at tt -19.14 and
+-16.13 dBFS (the first two). The model side is the mean of 16 runs. A margin of
+2 to 3 dB under the 3 dB limit is therefore what the row can be trusted to
+hold; the 2048-clock record of the agreement work is what will tell a smaller
+error apart.

@@ -180,8 +180,14 @@ below.
        misses the comparator and the mux.
      - high
      - Window and decision time measured through comparator, latch, mux and
-       gates at the corner; a late decision is a wrong bit in the model.
-     - agree_tone and agree_noise at slow.
+       gates at the corner; a late decision is a wrong bit in the model. The
+       window is dated from the comparator's sampling instant, measured at
+       the same corner with an input step that comes later every clock (262
+       ps after GCLK's mid-rail crossing at slow, 118 ps at tt, 69 ps at
+       fast); dated from the crossing, the model gave 3.6 dB more in-band
+       noise than the transistors at slow.
+     - agree_tone and agree_noise at every corner; unit tests of the
+       sampling instant.
    * - R7
      - FN2 = F00h and FD2 = F80h leave v = x in exact arithmetic.
      - medium
@@ -189,7 +195,11 @@ below.
        filter's poles on fs/4 and overloaded the model at slow. Three damped
        settings chosen with the block terms missed the noise agreement at
        slow by 3.2 to 6.6 dB, because the model flips x more often than the
-       transistors. The words stay F00h and F80h.
+       transistors. With the model's window dated from the comparator's
+       sampling instant (R6), 073h and 0DAh held both agreement rows at every
+       corner, but the filter raised the noise within 20 MHz of the band by 5
+       to 6 dB and the wake-up at fast read 1.56 us against 1 us. The words
+       stay F00h and F80h.
      - Model test counting v != x in floating point, a listed miss.
    * - R8
      - 512-clock agreement rows cannot see an in-band error of 15 to 20 dB.

@@ -40,6 +40,8 @@ ring               loaded resonator at the trimmed codes,      trim state: V tog
                                                                run minus the unkicked run over 100 ns
 comparator_trip    comparator, kit buf_4 and mux2              transient, ±1 mV ramp over 32 clocks each     offset and hysteresis
                                                                way, 100 Ω source per side
+aperture           comparator, kit lgcp_1, buf_4 and mux2      transient, 41 clocks, a 10 mV input stepping  sampling instant after GCLK's mid-rail
+                                                               to −10 mV 25 ps later each clock              crossing, from which the window is dated
 =================  ==========================================  ============================================  ===========================================
 
 3. Model from the block runs
@@ -73,7 +75,9 @@ section 3). The model uses the mean of both polarities, and the difference betwe
 that mean is the DAC polarity term. The window is the rectangle of the same charge and centroid
 as each cell's current after the comparator's sampling edge, which is the fall of the
 comparator's internal CLKB. It is averaged over five windows, which hold both polarities after
-both bits.
+both bits. The window is measured from GCLK's mid-rail crossing and then dated from the instant at
+which the comparator in effect samples, halfway between the last input step that gave one bit
+and the first that gave the other in the aperture run (``comparator_aperture``).
 
 The comparator's trip points are read on a rising and a falling ramp. Because the model adds its
 offset to the N2 voltage, the offset is minus the mean of the two trip points, and the

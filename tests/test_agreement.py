@@ -117,8 +117,10 @@ def test_wake_refuses_short_or_garbled_records():
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: F00h and F80h keep |c| below one, so v = x without "
-                   "rounding; active words overloaded the model (066h, 100h) or flipped x in the model 1.5 to 2.6 "
-                   "times as often as on the transistors at slow (05Ah and 0DAh, 073h and 0DAh, 073h and 0CDh)")
+                   "rounding; active words overloaded the model (066h, 100h), flipped x in the model 1.5 to 2.6 "
+                   "times as often as on the transistors at slow (05Ah and 0DAh, 073h and 0DAh, 073h and 0CDh), "
+                   "or, with the window dated from the sampling instant, read a wake-up of 1.56 us at fast "
+                   "(073h and 0DAh)")
 def test_product_words_are_active_without_rounding():
     design = loop.design(q=160.0)
     words = agreement.PRODUCT_FILTER
