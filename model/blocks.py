@@ -619,21 +619,16 @@ quit
 
 # The ramp gives the trip points, then inputs that change sign every clock give
 # the decision time, read where the StrongARM outputs part by half the supply.
-COMPARATOR_DECK = """* comparator trip points on a slow ramp, then decision times
-{{header}}
-{{netlist}}
-VDD   vdd  0 {vdd}
+# The comparator as it sits in the top: GCLK from the kit clock gate and
+# buffer, the input through the source resistance, the mux and DX buffer loads.
+COMPARATOR_CLOCK = """VDD   vdd  0 {vdd}
 VDL   vdl  0 {vddd}
 VCK   ckin 0 pulse(0 {vddd} 1n {edge} {edge} {high} {period})
 XICG  clki ckin vdl vdl 0 sg13g2_lgcp_1
 XCKB  clk  clki vdl 0 sg13g2_buf_4
 CWCK  clk  0 40f
-VR    ramp 0 pwl(0 {low} {rise_start} {low} {rise_end} {top} {fall_start} {top} {fall_end} {low} {ramp_off} 0)
-VSQ   sq   0 pulse(-1 1 {toggle} {edge} {edge} {toggle_high} {toggle_period})
-VAMP  amp  0 pwl({steps})
-BSP   srcp 0 v = {cm2} + 0.5 * (v(ramp) + v(sq) * v(amp))
-BSN   srcn 0 v = {cm2} - 0.5 * (v(ramp) + v(sq) * v(amp))
-RSP   srcp inp {ohms}
+"""
+COMPARATOR_LOADS = """RSP   srcp inp {ohms}
 RSN   srcn inn {ohms}
 XCMP  vdd 0 clk inp inn q qb comparator
 XMUX  muxo 0 vdl q vdl 0 sg13g2_mux2_1
@@ -641,7 +636,17 @@ XDXB  dx   q vdl 0 sg13g2_buf_1
 CQ    q    0 4f
 CDX   dx   0 18f
 CMX   muxo 0 6f
-.control
+"""
+
+COMPARATOR_DECK = """* comparator trip points on a slow ramp, then decision times
+{{header}}
+{{netlist}}
+""" + COMPARATOR_CLOCK + """VR    ramp 0 pwl(0 {low} {rise_start} {low} {rise_end} {top} {fall_start} {top} {fall_end} {low} {ramp_off} 0)
+VSQ   sq   0 pulse(-1 1 {toggle} {edge} {edge} {toggle_high} {toggle_period})
+VAMP  amp  0 pwl({steps})
+BSP   srcp 0 v = {cm2} + 0.5 * (v(ramp) + v(sq) * v(amp))
+BSN   srcn 0 v = {cm2} - 0.5 * (v(ramp) + v(sq) * v(amp))
+""" + COMPARATOR_LOADS + """.control
 set num_threads=1
 option reltol=1e-4
 save v(clk) v(q) v(ramp) v(amp) v(xcmp.op) v(xcmp.on)
@@ -659,24 +664,10 @@ quit
 APERTURE_DECK = """* comparator sampling instant from an input step that comes later every clock
 {{header}}
 {{netlist}}
-VDD   vdd  0 {vdd}
-VDL   vdl  0 {vddd}
-VCK   ckin 0 pulse(0 {vddd} 1n {edge} {edge} {high} {period})
-XICG  clki ckin vdl vdl 0 sg13g2_lgcp_1
-XCKB  clk  clki vdl 0 sg13g2_buf_4
-CWCK  clk  0 40f
-VST   step 0 pwl({steps})
+""" + COMPARATOR_CLOCK + """VST   step 0 pwl({steps})
 BSP   srcp 0 v = {cm2} + 0.5 * v(step)
 BSN   srcn 0 v = {cm2} - 0.5 * v(step)
-RSP   srcp inp {ohms}
-RSN   srcn inn {ohms}
-XCMP  vdd 0 clk inp inn q qb comparator
-XMUX  muxo 0 vdl q vdl 0 sg13g2_mux2_1
-XDXB  dx   q vdl 0 sg13g2_buf_1
-CQ    q    0 4f
-CDX   dx   0 18f
-CMX   muxo 0 6f
-.control
+""" + COMPARATOR_LOADS + """.control
 set num_threads=1
 option reltol=1e-4
 save v(clk) v(q) v(step)
