@@ -111,7 +111,7 @@ in the logic chapter, and the loop model in the loop model chapter.
 The figures below are from the sign-off run named in each row. The typical
 corner is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C; fast is ff, 1.32 V, 85 C.
 
-The figures are taken from the CI run of commit 8c5c335 (``bash .ci/run`` on a
+The figures are taken from the CI run of commit 848a210 (``bash .ci/run`` on a
 clean clone), on the drawn resonator's extraction with the other blocks as
 schematics, unless marked model.
 
@@ -119,17 +119,17 @@ schematics, unless marked model.
 figure                   limit           tt                 slow               fast
 =======================  ==============  =================  =================  =================
 f0, MHz (-20/27/85 C)    235.2 to 244.8  240.0/240.0/239.7  239.6/239.8/239.7  240.0/240.1/239.9
-ring-down Q              at least 30     59.1/52.3/46.9     63.9/55.9/58.8     51.0/45.4/37.3
-ring-down tail           at most 0.5     0.007/0.004/0.002  0.010/0.005/0.006  0.003/0.001/0.001
-ring yield, 40 samples   at least 0.95   not run            0.90/-/1.00        not run
-SNDR, dB (model)         at least 46     34.4               30.9               33.0
-wake-up, us              at most 1       0.728              1.006              0.450
+ring-down Q              at least 30     57.2/51.2/45.7     61.7/65.0/57.0     49.5/41.5/43.4
+ring-down tail           at most 0.5     0.006/0.003/0.002  0.008/0.010/0.005  0.002/0.001/0.001
+ring yield, 40 samples   at least 0.95   not run            0.925/-/1.00       not run
+SNDR, dB (model)         at least 46     35.4               34.8               33.2
+wake-up, us              at most 1       0.462              0.609              0.384
 power-down current, uA   at most 2       0.009              0.0003             0.583
 active power, mW         at most 4.5     2.75               1.47               4.88
-notch, dB                at least 15     20.2               24.0               25.8
-tone against model, dB   at most 1       0.47               0.90               0.77
-noise against model, dB  at most 3       1.18               1.46               2.23
-bias start-up, ns        at most 500     201                223                197
+notch, dB                at least 15     27.9               27.1               24.0
+tone against model, dB   at most 1       0.28               0.30               0.43
+noise against model, dB  at most 3       1.40               0.22               1.39
+bias start-up, ns        at most 500     201                223                196
 common-mode overshoot    at most 30%     1.4%               1.3%               1.5%
 =======================  ==============  =================  =================  =================
 
@@ -149,9 +149,11 @@ KLayout DRC and LVS in ``signoff run signoff/resonator.toml`` and covers
 ===========================
 
 The resonator's diode and cross inverters set sigma(1/Q) at 0.0077 at slow,
-against 0.0013, so the mismatch yield row is not met and the trim keeps an AC
-Q of 80. The in-loop Q is then near 60 at slow, and the loop model reads about
-34 dB against 46 dB. The wake-up at slow sits at 1.006 us against 1 us. The
-filter words keep v = x in exact arithmetic. The filter's routed layout as a
-bench and the power-down sequencer are not built yet. The pending list of the
-sign-off configuration holds each of these with its reason.
+against 0.0013, so the mismatch yield row is not met (37 of 40 samples ring
+down at -20 C) and the trim keeps an AC Q of 80. The in-loop Q is then 43 to
+60, and the loop model reads 33.2 to 35.4 dB against 46 dB. The filter words keep
+v = x in exact arithmetic: the active words tried raise the noise within
+20 MHz of the band by 5 to 6 dB and, at fast, hold the wake-up past 1 us. The
+filter's routed layout as a bench and the power-down sequencer are not built
+yet. The pending list of the sign-off configuration holds each of these with
+its reason.

@@ -858,6 +858,8 @@ row         attempt                                           figure
 sndr        wider, longer inverters, lower Q unit L           34.4 dB at slow (model, in-loop Q 61)
 ring_yield  wider, longer inverters (in the design)           sigma(1/Q) 0.0077 and 0.0061
 ring_yield  smaller diode and cross inverters (section 7.3)   sigma(1/Q) 0.0035 and 0.0021, not taken
+sndr        model window from the sampling instant (7.13)     35.4, 34.8, 33.2 dB (tt, slow, fast)
+ring_yield  0.5 pF gm_in, 15 ns kick (sections 7.10, 7.12)    37 of 40 and 40 of 40
 ==========  ================================================  ======================================
 
 7.9 Crossed corners
@@ -1015,11 +1017,32 @@ decays, where the 30-cycle fit is least certain and which fails the tail
 either way near Q 430. Fitting 20 cycles instead of 30 moved such samples by
 up to 7% (Q 406 to 434), so the mismatch samples keep 30 cycles. Cutting the
 ring-down records from 1.25 to 1.0 times the cycles that the trimmed Q needs
-let a decay onto a 10% floor read a tail of 0.31, under the 0.5 limit, so the
-records keep their length. The AC trim takes 100 points a decade instead of
-400, which gives f0 within 0.3 kHz and Q within 0.06% on the nine trims of the
-ring-down bench, and the power-down bench's clock-stopped run, which holds its
-operating point, runs 0.1 us instead of 0.5 us.
+first let a decay onto a 10% floor read a tail of 0.31, under the 0.5 limit,
+because the tail was taken only while the ring stood above 1% and the record
+ended before the floor showed. A ring that the record does not see fall below
+1% of its cycle-5 envelope now reads a tail of one, a unit test holds a ring
+longer than its record to that, and the records hold 1.0 times those cycles
+plus five: 110 to 136 cycles instead of 130 to 161, with the ring-down Q of
+every corner point below the trimmed AC Q it is sized from. At slow, -20 C the
+ring-down gave the same Q (61.72) and tail (0.0081) in 121 cycles as in 143.
+The AC trim takes 100 points a decade instead of 400, which gives f0 within
+0.3 kHz and Q within 0.06% on the nine trims of the ring-down bench, and no
+longer asks for an operating point before each AC run, which computes its own
+(a two-code run took 1.7 s against 2.4 s, with the same f0 and Q). The mismatch
+samples of one corner and temperature share one nominal trim: the first
+sample to take a lock trims in a folder named by a digest of the nominal
+header, netlist and fixture, and the others read its codes. The power-down bench's clock-stopped run, which holds its
+operating point, runs 0.1 us instead of 0.5 us, and its running-clock run
+0.2 us instead of 0.5 us: at fast the VDDA current averaged over 0.05-0.1,
+0.1-0.2, 0.2-0.3 and 0.3-0.5 us agreed within 0.0001% (0.58321 uA).
+
+The CI run of commit 848a210 on a clean clone took 1703 s of wall time on 8
+cores and 143 core-minutes, against 246 for the third circuit's run. Summed
+from the spans of their run folders in the CI run of commit e0824c3, which had
+the same loop and ring benches, the loop runs took 41 core-minutes, the
+mismatch ring-downs 55, the nine ring-downs 45, the model bench 7 and the
+power-down bench 4; the shared trim, the shorter ring-down records, the single
+operating point of the AC trim and the 0.2 us power-down run came after it.
 
 7.13 Sampling instant of the comparator
 ---------------------------------------
@@ -1058,3 +1081,26 @@ with chgtol 1e-13, and with the 0.5 pF gm_in capacitors), at tt -19.14 and
 2 to 3 dB under the 3 dB limit is therefore what the row can be trusted to
 hold; the 2048-clock record of the agreement work is what will tell a smaller
 error apart.
+
+7.14 Results of this circuit
+----------------------------
+
+The CI run of commit 848a210 on a clean clone (``bash .ci/run``, drawn
+resonator's extraction with the other blocks as schematics) gave the trim
+below, with every f0 between 239.62 and 240.09 MHz.
+
+======  ===================  ===================  ===========================
+corner  F code, -20/27/85 C  Q code, -20/27/85 C  ring Q (trim state)
+======  ===================  ===================  ===========================
+tt      104 / 112 / 121      11 / 16 / 21         57.2 / 51.2 / 45.7
+slow    32 / 42 / 52         4 / 11 / 17          61.7 / 65.0 / 57.0
+fast    199 / 205 / 212      16 / 20 / 26         49.5 / 41.5 / 43.4
+======  ===================  ===================  ===========================
+
+37 of 40 mismatch samples ring down at slow, -20 C and 40 of 40 at 85 C. The
+model gives 35.4, 34.8 and 33.2 dB at tt, slow and fast with the filter on
+(34.1, 33.5 and 31.3 dB with it off), with an in-loop Q of 50.3, 60.0 and 42.7
+and an in-loop f0 of 237.1, 237.0 and 236.8 MHz. The loop bench gives a notch
+of 27.9, 27.1 and 24.0 dB, tone agreement of 0.28, 0.30 and 0.43 dB, noise
+agreement of 1.40, 0.22 and 1.39 dB, and a wake-up of 0.462, 0.609 and
+0.384 us. Active power at tt is 2.75 mW. The four planted faults were caught.

@@ -23,28 +23,29 @@ CLK -> clock gate on VDDD (enable = not PD) -> GCLK -> comparator, dac window, f
 The resonator is drawn, and every bench simulates its extraction (parallel fingers and F
 units merged by `make layout`) with the other blocks as schematics with estimated wire
 loads. signoff labels such rows "on the schematic", because the other blocks are not drawn.
-The sndr row comes from the loop model with block terms from runs at the same corner.
 
 The table below comes from `bash .ci/run` (`signoff run` on each configuration) on a clean
-clone of commit 8c5c335. The slow corner is ss, 1.08 V, -20 C and the fast corner ff,
-1.32 V, 85 C.
+clone of commit 848a210. The slow corner is ss, 1.08 V, -20 C and the fast corner ff,
+1.32 V, 85 C. Every figure is from the drawn resonator's extraction with the other blocks as
+schematics, except sndr, which comes from the loop model with block terms from runs at the
+same corner.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| f0 (MHz), -20/27/85 C | 235.2 to 244.8 | 240.03 / 239.97 / 239.73 | 239.61 / 239.76 / 239.74 | 239.97 / 240.09 / 239.88 | met |
+| f0 (MHz), -20/27/85 C | 235.2 to 244.8 | 240.04 / 239.98 / 239.74 | 239.62 / 239.79 / 239.75 | 239.97 / 240.09 / 239.88 | met |
 | F code, -20/27/85 C | | 104 / 112 / 121 | 32 / 42 / 52 | 199 / 205 / 212 | |
-| ring_q, -20/27/85 C | at least 30 | 59.1 / 52.3 / 46.9 | 63.9 / 55.9 / 58.8 | 51.0 / 45.4 / 37.3 | met |
-| ring_decays, -20/27/85 C | at most 0.5 | 0.007 / 0.004 / 0.002 | 0.010 / 0.005 / 0.006 | 0.003 / 0.001 / 0.001 | met |
-| ring_yield, 40 samples | at least 0.95 | | 36 of 40 (-20 C), 40 of 40 (85 C) | | pending |
-| sndr (dB, model) | at least 46 | 34.4 | 30.9 | 33.0 | pending |
-| wakeup (us) | at most 1 | 0.728 | 1.006 | 0.450 | pending |
+| ring_q, -20/27/85 C | at least 30 | 57.2 / 51.2 / 45.7 | 61.7 / 65.0 / 57.0 | 49.5 / 41.5 / 43.4 | met |
+| ring_decays, -20/27/85 C | at most 0.5 | 0.006 / 0.003 / 0.002 | 0.008 / 0.010 / 0.005 | 0.002 / 0.001 / 0.001 | met |
+| ring_yield, 40 samples | at least 0.95 | | 37 of 40 (-20 C), 40 of 40 (85 C) | | pending |
+| sndr (dB, model) | at least 46 | 35.36 | 34.75 | 33.24 | pending |
+| wakeup (us) | at most 1 | 0.462 | 0.609 | 0.384 | met |
 | pd_current (uA) | at most 2 | 0.009 | 0.0003 | 0.583 | met |
 | active_power (mW) | at most 4.5 at tt | 2.75 | 1.47 | 4.88 | met |
-| notch (dB) | at least 15 | 20.23 | 24.02 | 25.82 | met |
-| agree_tone (dB) | at most 1 | 0.466 | 0.896 | 0.770 | met |
-| agree_noise (dB) | at most 3 | 1.181 | 1.464 | 2.228 | met |
-| bias_startup (ns) | at most 500 | 201 | 223 | 197 | met |
-| cm_stability (%) | at most 30 | 1.39 | 1.33 | 1.51 | met |
+| notch (dB) | at least 15 | 27.94 | 27.11 | 23.99 | met |
+| agree_tone (dB) | at most 1 | 0.276 | 0.296 | 0.433 | met |
+| agree_noise (dB) | at most 3 | 1.396 | 0.215 | 1.386 | met |
+| bias_startup (ns) | at most 500 | 201 | 223 | 196 | met |
+| cm_stability (%) | at most 30 | 1.36 | 1.31 | 1.47 | met |
 | logic_failures, cycles, reset | 0, at least 10000, 0 | 0, 12400, 0 | | | met |
 | setup_slack, hold_slack, route_violations | | | | | pending |
 | resonator area (um2) | reported | 111,047 | | | |
@@ -54,15 +55,15 @@ clone of commit 8c5c335. The slow corner is ss, 1.08 V, -20 C and the fast corne
 | dac_ratio, project row | 2.35 to 2.45 | 2.391 | 2.394 | 2.388 | met |
 
 `signoff/resonator.toml` passed the kit's KLayout DRC and LVS on the drawn resonator in
-the same run. Its f0 row (239.61 to 240.09 MHz) is pending, because the blocks that load
+the same run. Its f0 row (239.62 to 240.09 MHz) is pending, because the blocks that load
 the resonator are not drawn. The four planted faults were caught: a DAC clamp slip
 (pd_current 6.57 uA at fast), a DAC ratio slip (IB/IA 2.003), a filter slip (12029
 failing cycles) and a layout slip that leaves the plate vias of one F column out (LVS).
 
-The CI run took 3234 s (54 minutes) of wall time on 8 cores and 246 core-minutes of CPU
-(14,751 s of user and system time), against a budget of 150 core-minutes, so a 2-core
-machine would need about two hours. The 80 mismatch ring-downs, the nine two-run
-ring-downs and the three whole-loop benches (about 28 minutes a corner) take most of it.
+The CI run took 1703 s (28 minutes) of wall time on 8 cores and 143 core-minutes of CPU
+(8,565 s of user and system time), within the budget of 150 core-minutes, so a 2-core
+machine needs about 75 minutes. The 80 mismatch ring-downs, the nine two-run ring-downs and
+the three whole-loop benches take most of it.
 
 The bitstream spectrum of the typical corner below is the last 512 clocks of the loop bench
 of that CI run (drawn resonator), drawn by `python3 -m benches.spectrum FILE` from its
