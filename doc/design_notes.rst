@@ -893,8 +893,18 @@ active power, mW              2.39          3.59
 Two figures miss their limits. With bcs resistors at ss, -20 C the bias
 current rises by 30% and the rail sources keep 22.7 mV above saturation
 against 50 mV, and at ss, 1.08 V, 85 C the loop's noise agreement is 3.41 dB
-against 3 dB. Both are listed in the pending list. The locked corners stay as
-they are.
+against 3 dB. The locked corners stay as they are.
+
+The table is from commit 8c5c335. On commit ee62f32 (gm_in with 0.5 pF
+coupling, the model's window dated from the comparator's sampling instant)
+the loop bench was run again at the first two columns (``signoff sim
+signoff/crossed/crossed.toml loop --corner C --at temp=85``): at ss, 1.08 V,
+85 C a notch of 24.5 dB, tone and noise agreement of 0.26 and 2.51 dB, a
+wake-up of 0.566 us and 2.39 mW; at ff, 1.08 V, 85 C 19.2 dB, 0.20 and
+1.69 dB, 0.434 us and 3.59 mW. The noise agreement at ss, 1.08 V, 85 C now
+holds, by 0.5 dB, which is inside the scatter of one record (section 7.13).
+The other benches were not rerun; the gm_in change moves no operating point.
+The rail-source margin at ss with bcs passives stays in the pending list.
 
 7.10 Wake-up at slow
 --------------------
@@ -1043,6 +1053,9 @@ the same loop and ring benches, the loop runs took 41 core-minutes, the
 mismatch ring-downs 55, the nine ring-downs 45, the model bench 7 and the
 power-down bench 4; the shared trim, the shorter ring-down records, the single
 operating point of the AC trim and the 0.2 us power-down run came after it.
+A second clean-clone run, of commit ee62f32, gave the same figures in 2011 s
+and 151 core-minutes while two loop runs of the crossed corners shared the
+machine.
 
 7.13 Sampling instant of the comparator
 ---------------------------------------
