@@ -32,7 +32,6 @@ MIN_FIT_CYCLES = 10
 # fall below the floor reads a tail of one, so a longer ring or a floor fails
 # instead of passing. The ring-down Q reads below the AC Q in the trim state
 # at all nine corner points (41 to 65 against 68 to 85).
-RECORD_MARGIN = 1.0
 RECORD_EXTRA = 5
 MAX_CYCLES = 700
 
@@ -128,7 +127,7 @@ def record_cycles(q):
     """Cycles a ring of this Q needs to fall below DECAY_FLOOR, and RECORD_EXTRA more."""
     if not q > 0:
         raise ValueError(f"trimmed Q {q!r} does not ring down")
-    needed = FIRST_CYCLE + math.ceil(RECORD_MARGIN * q * math.log(1 / DECAY_FLOOR) / math.pi) + RECORD_EXTRA
+    needed = FIRST_CYCLE + math.ceil(q * math.log(1 / DECAY_FLOOR) / math.pi) + RECORD_EXTRA
     return int(min(max(needed, FIRST_CYCLE + SPAN_CYCLES + 5), MAX_CYCLES))
 
 
