@@ -1055,7 +1055,10 @@ power-down bench 4; the shared trim, the shorter ring-down records, the single
 operating point of the AC trim and the 0.2 us power-down run came after it.
 A second clean-clone run, of commit ee62f32, gave the same figures in 2011 s
 and 151 core-minutes while two loop runs of the crossed corners shared the
-machine.
+machine, and a third, of commit 7550cff, the same figures in 1923 s and 162
+core-minutes with the machine to itself. The CPU time of the same work thus
+varies by 13% from run to run on this machine, and 143 core-minutes does not
+hold the 150 budget with margin; the row stays in the pending list.
 
 7.13 Sampling instant of the comparator
 ---------------------------------------

@@ -230,14 +230,16 @@ below.
    * - R12
      - CI takes about 240 core-minutes.
      - medium
-     - Fixed. Shorter power-down runs, a single kicked run of 30 cycles for
+     - Shorter power-down runs, a single kicked run of 30 cycles for
        each mismatch sample, and a 40 ps step in the ring benches took it to
        246 core-minutes. ngspice's chgtol at 1e-13 (the same DOUT bits over
        the loop's first 95 converting clocks), the kick 15 ns after the
        clocks start, one nominal trim shared by the mismatch samples of a
        corner, ring-down records sized from the trimmed Q and a single
        operating point per AC trim took it to 143 core-minutes and 1703 s on
-       8 cores.
+       8 cores, but two later runs of the same benches took 151 and 162
+       core-minutes, so the budget is not held with margin and stays
+       pending.
      - CI wall time and core-minutes in the README.
    * - R13
      - No wire load on several nets, tt bridge delays at every corner, no
