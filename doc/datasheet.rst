@@ -28,7 +28,9 @@ The pins of the top cell ``pacora`` are listed below.
 pin            direction  function
 =============  =========  ====================================================
 VDDA, VSSA     supply     analog supply, 1.08 to 1.32 V
-VDDD, VSSD     supply     logic supply for the clock gate, mux, flop and filter
+VDDD, VSSD     supply     logic supply for the clock gate, mux, flop and filter,
+                          at the same voltage as VDDA (PD turns off PMOS devices
+                          on VDDA, so a lower VDDD raises the power-down current)
 CLK            input      320 MHz clock
 PD             input      power-down, high turns every analog block off
 INP, INN       input      IF input, AC-coupled on chip, 100 ohm source a side
@@ -78,7 +80,11 @@ the rising edge for DOUT, outside the loop.
 3.3 Codes and trim
 ------------------
 
-F and Q are static. The trim search sets F for a small-signal resonance at
+F and Q are static. They hold f0 and Q only at the supply and temperature at
+which they were set, and must be set again whenever VDDA or the temperature
+moves. f0 moves 0.8 MHz (tt) to 1.5 MHz (slow) per 10 mV of VDDA, and codes
+trimmed warm and held while the die cools can leave the resonator undamped.
+The trim search sets F for a small-signal resonance at
 240 MHz on the resonator loaded as in the loop (gm_in biased on its source, the
 DAC powered, the comparator and its mux load), then sets Q to the code nearest
 an AC Q of 80 that keeps the resonance damped. The same search serves every

@@ -268,6 +268,13 @@ below.
        1.06 fC to 0.39 fC; a clocked ring at slow went from a limit cycle to
        Q 78.8. The comparator still moves 1/Q by 0.0008 against 0.0005.
      - ringdown at every corner with the ring below 1% of the kick.
+   * - R17
+     - Datasheet omitted that codes hold only at their trim's VDDA and
+       temperature, and that VDDD equals VDDA; otherwise f0 leaves its
+       band, the resonator goes undamped, or power-down current rises.
+     - medium
+     - Sections 2 and 3.3 state both.
+     - Documents only.
 
 3. Findings on the changed plan
 ===============================
