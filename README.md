@@ -62,14 +62,14 @@ failing cycles) and a layout slip that leaves the plate vias of one F column out
 
 The CI run took 1703 s (28 minutes) of wall time on 8 cores and 143 core-minutes of CPU
 (8,565 s of user and system time), within the budget of 150 core-minutes, so a 2-core
-machine needs about 75 minutes. Two more clean-clone runs gave the same figures: commit
+machine needs about 75 minutes. Three more clean-clone runs gave the same figures: commit
 ee62f32 (documents and a deck-text-preserving refactor on top) in 2011 s and 151 core-minutes
-while two other simulations shared the machine, and commit 7550cff (the final code, one
+while two other simulations shared the machine, commit 7550cff (the final code, one
 constant folded) in 1923 s and 162 core-minutes with the machine to itself, and commit
 9bc8370 (documents only on top) in 2301 s and 184 core-minutes with no other simulation
 running. The same work thus spans 143 to 184 core-minutes from run to run, and the budget
-is not held; `signoff/pending` lists it. The 80 mismatch ring-downs, the nine two-run ring-downs and the three whole-loop benches take most
-of it.
+is not held; `signoff/pending` lists it. The 80 mismatch ring-downs, the nine two-run
+ring-downs and the three whole-loop benches take most of it.
 
 The bitstream spectrum of the typical corner below is the last 512 clocks of the loop bench
 of that CI run (drawn resonator), drawn by `python3 -m benches.spectrum FILE` from its
